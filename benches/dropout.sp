@@ -10,19 +10,24 @@ Baulo dropout at 5 mA, 3.3 V setting
 * models, and a point that falls back to a transient operating point is not a
 * DC solution, so both the start and the sweep are transients. At 0.5 V/ms the
 * output capacitor takes 0.5 mA of the 5 mA load once VOUT follows VIN, which
-* lowers dropout by about 10%.
+* lowers dropout by about 10%. The post step solves the .op at the dropout point
+* from the transient's state there, with the ramps off (startup=0) and the pin
+* at that VIN (vpin_dc), and fails if the two differ by more than 0.05% of the
+* setting.
 .param vset=3.3
-Xrig vin vout vout baulo_rig vset={vset} vpin=5.08 iload=5m ripple=0 tramp=200u
-+ tfallstart=2.5m tfall=4m vfall=2.4 vccd={vccd} vref={vref}
+.param startup=1
+.param vpin_dc=5.08
+Xrig vin vout vout baulo_rig vset={vset} vpin={vpin_dc} iload=5m ripple=0 tramp={startup*200u}
++ tfallstart=2.5m tfall={startup*4m} vfall=2.4 vccd={vccd} vref={vref}
 
 .control
-save v(vin) v(vout)
+save all
 tran 1u 6.6m 2.501m 10u
 meas tran vout_start avg v(vout) from=2.501m to=2.55m
 if abs(vout_start/3.3 - 1) gt 0.05
   echo "error: VOUT $&vout_start V at VIN 5.0 V is more than 5% from the setting"
 else
-  write dropout.raw v(vin) v(vout)
+  write dropout.raw
 end
 .endc
 .end
