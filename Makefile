@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build venv gmid sizing nodeset seq check test signoff wakeup clean
+.PHONY: all build venv gmid sizing layout layout-png nodeset seq check test signoff wakeup clean
 
 all: build
 
@@ -17,7 +17,7 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: venv gmid seq sizing nodeset
+build: venv gmid seq sizing layout nodeset
 
 # gm/ID tables and the sizes read from them
 gmid: build/gmid/.done
@@ -30,9 +30,17 @@ build/sizing.txt: build/gmid/.done baulo/sizing.py $(wildcard baulo/sizes/*.py)
 	python3 -m baulo.sizing > $@.tmp && mv $@.tmp $@
 	cat $@
 
+# drawn core, from the same sizes
+layout: build/layout/baulo_core.gds
+build/layout/baulo_core.gds: layout/baulo_core.py build/sizing.txt spice/baulo_core.sp | venv
+	python3 layout/baulo_core.py --out $@
+
+layout-png: build/layout/baulo_core.gds
+	python3 layout/plot_core.py $< -o doc/layout_core.png
+
 # starting guess for the operating points of the analog benches
 nodeset: build/nodeset/analog.sp
-build/nodeset/analog.sp: $(wildcard spice/*.sp) benches/startup_state.sp $(wildcard benches/lib/*.sp) baulo/nodeset.py | venv
+build/nodeset/analog.sp: $(wildcard spice/*.sp) build/layout/baulo_core.gds benches/startup_state.sp $(wildcard benches/lib/*.sp) baulo/nodeset.py | venv
 	signoff sim signoff/baulo.toml startup_state --corner tt
 
 # sequencer: RTL to kit cells to a SPICE subcircuit

@@ -115,9 +115,9 @@ def rows(folder=TABLES):
 INSTANCE = re.compile(r"^(x\S+)\s.*?\s(sky130_fd_pr__\S+)\s(.*)$", re.IGNORECASE)
 
 
-def netlist_devices(path):
-    """Instance name, model, W and L of every kit device in a hand-written subcircuit file."""
-    found = {}
+def subcircuit_devices(path):
+    """Instance name, model, W and L of every kit device, for each subcircuit of a hand-written file."""
+    found, current = {}, None
     text = Path(path).read_text()
     lines = []
     for line in text.splitlines():
@@ -127,12 +127,16 @@ def netlist_devices(path):
             lines.append(line)
     for line in lines:
         line = line.split("*")[0].split(";")[0].strip()
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = found.setdefault(words[1], {})
+            continue
         match = INSTANCE.match(line)
-        if not match or match.group(2) not in MODELS.values():
+        if current is None or not match or match.group(2) not in MODELS.values():
             continue
         params = dict(re.findall(r"(\w+)\s*=\s*([^\s]+)", match.group(3)))
         params = {k.lower(): v for k, v in params.items()}
-        found[match.group(1).upper()] = (match.group(2), float(params.get("w", "nan")), float(params.get("l", "nan")), params)
+        current[match.group(1).upper()] = (match.group(2), float(params.get("w", "nan")), float(params.get("l", "nan")), params)
     return found
 
 

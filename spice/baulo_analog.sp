@@ -15,8 +15,7 @@ Xlim VIN VSS VREF pbias uvlo_rise uvlo_fall baulo_lim
 Xmon VIN VSS VCCD VREF fb pbias uvlo_rise uvlo_fall bias_en_h vok VIN_OK VOUT_OK VCCD_OK baulo_mon
 
 * regulation loop
-Xbias VIN VSS bias_en_h bias_en_hb vbp vbpc vbnc ilim_bias baulo_bias
-Xea VIN VSS VREF fb eaout vbp vbpc vbnc amp_en_h amp_en_hb baulo_ea
+Xcore VIN VSS VREF fb eaout bias_en_h bias_en_hb amp_en_h amp_en_hb vbp vbpc vbnc ilim_bias baulo_core
 Xbuf VIN VSS eaout gate vbp baulo_buf
 Xpass VIN VSS VOUT gate eaout amp_en_h amp_en_hb baulo_pass
 Xdiv SENSE fb VSS tap0_h tap1_h tap2_h baulo_div

@@ -16,15 +16,25 @@ def by_cell():
     return cells
 
 
+def subcircuits():
+    """Each subcircuit of the hand-written files, with its file and devices."""
+    found = {}
+    for path in sorted(SPICE.glob("baulo_*.sp")):
+        for cell, devices in sizing.subcircuit_devices(path).items():
+            found[cell] = (path, devices)
+    return found
+
+
 def test_every_sized_cell_has_a_netlist():
+    cells = subcircuits()
     for cell in by_cell():
-        assert (SPICE / f"{cell}.sp").exists(), f"{cell} has sizes but no spice/{cell}.sp"
+        assert cell in cells, f"{cell} has sizes but no subcircuit under spice/"
 
 
-@pytest.mark.parametrize("path", sorted(SPICE.glob("baulo_*.sp")), ids=lambda p: p.stem)
-def test_netlist_matches_sizing(path):
-    devices = sizing.netlist_devices(path)
-    table = by_cell().get(path.stem, {})
+@pytest.mark.parametrize("cell", sorted(subcircuits()))
+def test_netlist_matches_sizing(cell):
+    path, devices = subcircuits()[cell]
+    table = by_cell().get(cell, {})
     assert set(devices) == set(table), (
         f"{path}: in netlist only {sorted(set(devices) - set(table))}, in sizing only {sorted(set(table) - set(devices))}")
     for name, (model, width, length, params) in devices.items():
