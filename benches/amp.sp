@@ -4,8 +4,7 @@
 
 * supply and enables
 VSUP vin 0 dc {vdd} ac 0
-VMB vin vin_bias 0
-VMA vin vin_ea 0
+VMC vin vin_core 0
 VMF vin vin_buf 0
 VMP vin vin_pass 0
 VEN en_h 0 {vdd}
@@ -13,8 +12,7 @@ VENB en_hb 0 0
 VVREF ref 0 {vref}
 
 * blocks
-XBIAS vin_bias 0 en_h en_hb vbp vbpc vbnc ilim baulo_bias
-XEA vin_ea 0 ref fb eaout vbp vbpc vbnc en_h en_hb baulo_ea
+XCORE vin_core 0 ref fb eaout en_h en_hb en_h en_hb vbp vbpc vbnc ilim baulo_core
 XBUF vin_buf 0 eaout gate vbp baulo_buf
 XPASS vin_pass 0 vout gate eaout en_h en_hb baulo_pass
 RILIM ilim 0 100k
@@ -29,24 +27,22 @@ VFBAC fbac 0 dc 0 ac 1
 
 .control
 set num_threads=1
-save vin vout fb ref eaout gate ilim xea.rep vbp vbpc vbnc xea.left xea.folda xea.foldb vmb#branch vma#branch vmf#branch
+save vin vout fb ref eaout gate ilim xcore.xea.rep vbp vbpc vbnc xcore.xea.left xcore.xea.folda xcore.xea.foldb vmc#branch vmf#branch
 op
-let ibias = i(vmb) * 1e6
-let iea = i(vma) * 1e6
+let icore = i(vmc) * 1e6
 let ibuf = i(vmf) * 1e6
 let iilim = v(ilim) / 100k * 1e6
 let vo = v(vout)
 let off = (v(fb) - v(ref)) * 1000
-let vrep = v(eaout) - v(xea.rep)
-print ibias iea ibuf vo off vrep v(eaout) v(gate) v(xea.left) v(xea.folda) v(xea.foldb) v(vbpc) v(vbnc)
-let ok = (ibias gt 6) & (ibias lt 30) & (iea gt 15) & (iea lt 80) & (vo gt 1.75) & (vo lt 1.85)
+let vrep = v(eaout) - v(xcore.xea.rep)
+print icore ibuf vo off vrep v(eaout) v(gate) v(xcore.xea.left) v(xcore.xea.folda) v(xcore.xea.foldb) v(vbpc) v(vbnc)
+let ok = (icore gt 21) & (icore lt 110) & (vo gt 1.75) & (vo lt 1.85)
 if ok = 0
   echo error: operating point out of range
   quit 1
 end
 echo sys_offset_mv = $&off
-echo i_bias_ua = $&ibias
-echo i_ea_ua = $&iea
+echo i_core_ua = $&icore
 echo i_buf_ua = $&ibuf
 echo i_ilim_ua = $&iilim
 
