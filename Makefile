@@ -80,7 +80,7 @@ clean:
 cases: headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip powerdown-slow
 
 headroom: build
-	signoff sim signoff/baulo.toml headroom --corner ss_cold --at vset=1.8,2.5
+	signoff sim signoff/baulo.toml headroom --corner ss_cold --at vset=1.8,2.5 --schematic
 
 wakeup-315: build
 	signoff sim signoff/baulo.toml wakeup --corner ss_cold --at rsrc=315 --out build/signoff/case_wakeup_315

@@ -4,8 +4,10 @@ Baulo gate-drive headroom at the ripple trough, 5 mA
 .include benches/lib/rig.sp
 .include spice/baulo_analog.sp
 
-* starting guess for Newton, from make build
-.include build/nodeset/analog.sp
+* starting guess for Newton, from make build, under the schematic's node names:
+* the device margins below need the schematic's instance names, so this bench
+* runs with --schematic
+.include build/nodeset/analog_schematic.sp
 
 .param vset=2.5
 .csparam vset={vset}

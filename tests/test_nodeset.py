@@ -17,3 +17,10 @@ def test_value_follows_setting_in_order():
 def test_node_missing_from_one_setting_is_left_out():
     lines = nodeset.nodeset_lines({"v(a)": 1.0, "v(b)": 2.0}, {"v(a)": 1.0}, {"v(a)": 1.0, "v(b)": 2.0})
     assert len(lines) == 1 and lines[0].startswith(".nodeset v(a)=")
+
+
+def test_schematic_names_of_a_drawn_block():
+    values = {"v(xrig.xdut.fb)": 1.2, "v(xrig.xdut.xcore.xbias_vbn)": 0.9, "v(xrig.xdut.xcore.xea_folda)": 0.5,
+              "v(xrig.xdut.xcore.net_42_1_162_95)": 2.0, "v(xrig.xdut.xcore.x120)": 1.0}
+    assert nodeset.schematic_names(values) == {
+        "v(xrig.xdut.fb)": 1.2, "v(xrig.xdut.xcore.xbias.vbn)": 0.9, "v(xrig.xdut.xcore.xea.folda)": 0.5}
