@@ -1,6 +1,7 @@
 """Layout of baulo_core (bias and error amplifier), drawn with gdstk from the sizes in baulo/sizes."""
 
 import argparse
+import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -68,6 +69,7 @@ def island(*tokens):
     return Island(list(tokens))
 
 
+# rows bottom to top
 ROWS = [
     Row("nmos", "n", "VSS", [
         island("ea.XMCA:2"), island("ea.XMCB:2"), island("ea.XMSWN:2"), island("bias.XMSD:2"),
@@ -103,7 +105,7 @@ ROWS = [
     Row("replica", "p", "RD1", [island("ea.XMRD2:2")]),
 ]
 
-# resistor strings, bottom to top, each group between dummies
+# resistor strings, each between dummies, stood upright left of the rows
 STRINGS = [
     ("ea", ["XRL1", "XRL2", "XRL3", "XRL4", "XRL5", "XRL6", "XRL7", "XRL8"]),
     ("bias", ["XR1", "XR2"]),
@@ -118,6 +120,7 @@ class Device:
     width: float
     length: float
     fingers: int = 0
+    finger_width: float = 0.0
 
 
 def read_schematic(path=SCHEMATIC):
@@ -184,6 +187,7 @@ class Placed:
 
 
 def chain(isl, devices):
+    """Fingers of one island, each turned so that it shares its left strip with the finger before."""
     fingers, net = [], None
     for token in isl.tokens:
         if token == "dummy":
@@ -417,9 +421,13 @@ def string_sides(devices, tag, names):
     return [(nets[i + 1], nets[i]) if i % 2 == 0 else (nets[i], nets[i + 1]) for i in range(len(names))]
 
 
-def draw_strings(drawing, devices, x_right, y_bottom, wiring):
-    """Resistor bars along x with right heads aligned, each string between dummies, in one tap ring on VSS."""
-    bars, y, groups = [], y_bottom, []
+def draw_strings(drawing, devices):
+    """Resistor bars along x with right heads aligned at x = 0, each string between dummies, in one tap ring on VSS.
+
+    Returns the ring's corner centres and the string ends left for the spines, as (net, x, y).
+    """
+    x_right, y_bottom = 0.0, 0.0
+    bars, y, groups, ends = [], y_bottom, [], []
     for tag, names in STRINGS:
         length = devices[f"{tag}.{names[0]}"].length
         first = y
@@ -470,9 +478,11 @@ def draw_strings(drawing, devices, x_right, y_bottom, wiring):
             elif sign < 0:
                 raise ValueError(f"string end {net} on a left head")
             else:
-                drawing.via1(middle, yc)
-                wiring.tracks.append((net, yc, middle, None))
-    return centres, x_left
+                # string ends stagger along their heads, so that their wires to the spines stay apart
+                along = edge + 0.35 + 0.7 * len(ends)
+                drawing.via1(along, yc)
+                ends.append((net, along, yc))
+    return centres, ends
 
 
 def build(devices):
@@ -537,10 +547,22 @@ def build(devices):
         wiring.spines[net] = rows_right + index * SPINE_PITCH
     spines_right = rows_right + (len(order) - 1) * SPINE_PITCH
 
-    # resistor strings above the rows
-    x_right = spines_right + 4.0
-    ((cx0, cy0), (cx1, cy1)), strings_left = draw_strings(drawing, devices, x_right, y + 4.0, wiring)
-    ring_centres = (cx0, cy0, cx1, cy1)
+    # resistor strings left of the rows, drawn along x and turned upright, heads on top
+    bank = Drawing("baulo_core_strings")
+    (local_low, local_high), ends = draw_strings(bank, devices)
+    (bx0, by0), (bx1, by1) = bank.cell.bounding_box()
+    rows_left = -RING_SIDE - TAP_WIDTH - 0.33
+    origin = (snap(rows_left - 2.0 + by0), snap(-bx0))
+
+    def upright(x, y):
+        return origin[0] - y, origin[1] + x
+
+    drawing.cell.add(gdstk.Reference(bank.cell, origin, rotation=math.pi / 2))
+    for net, x, yl in ends:
+        ex, ey = upright(x, yl)
+        if ey < y + 1.0:
+            raise ValueError(f"the wire of string end {net} would cross the rows")
+        wiring.tracks.append((net, ey, ex, None))
 
     # tracks and stubs onto their spines
     for net, ty, x0, _ in wiring.tracks:
@@ -549,17 +571,20 @@ def build(devices):
         drawing.via2(sx, ty)
         wiring.reach.setdefault(net, []).append(ty)
 
-    # outer guard ring on VSS, joined where the VSS spine crosses it
-    x_low = min(-RING_SIDE - TAP_WIDTH - 0.33, strings_left - 1.2 - TAP_WIDTH) - 2.0
+    # outer guard ring on VSS, joined where the VSS spine crosses it and strapped to the strings' ring
+    (sx0, sy0), (sx1, sy1) = upright(*local_high), upright(*local_low)
+    strings_left, strings_top = min(sx0, sx1), max(sy0, sy1)
+    x_low = strings_left - 0.145 - 2.0
     y_low = -2.0
-    x_high = ring_centres[2] + 0.145 + 2.0
-    y_high = ring_centres[3] + 0.145 + 2.0
+    x_high = max(wiring.spines.values()) + 2.0
+    y_high = max(strings_top + 0.145, y) + 2.0
     (ox0, oy0), (ox1, oy1) = drawing.ring(x_low, y_low, x_high, y_high, PSDM, metal=True)
+    strap_y = (min(sy0, sy1) + strings_top) / 2
+    drawing.box(MET1, ox0, strap_y - 0.5, strings_left, strap_y + 0.5)
     vss_x = wiring.spines["VSS"]
-    for ring_y in (oy0, ring_centres[1]):
-        drawing.via1(vss_x, ring_y)
-        drawing.via2(vss_x, ring_y)
-        wiring.reach["VSS"].append(ring_y)
+    drawing.via1(vss_x, oy0)
+    drawing.via2(vss_x, oy0)
+    wiring.reach["VSS"].append(oy0)
 
     for net, x in wiring.spines.items():
         ys = wiring.reach.get(net, [])
@@ -575,6 +600,7 @@ def build(devices):
     missing = set(PORTS) - set(wiring.spines)
     if missing:
         raise ValueError(f"ports without a spine: {sorted(missing)}")
+    drawing.cell.flatten()
     return drawing.cell
 
 
