@@ -4,10 +4,12 @@ Baulo datasheet
 Baulo is a 5 mA PMOS series regulator for SKY130 that runs from the rectified,
 stepped-down coupler voltage of an inductively powered sensor chip and makes a
 1.8, 2.5 or 3.3 V rail into an external 1 uF capacitor. This revision is a
-first cut: every figure below comes from the schematic (transistors with
-junction areas and estimated wire loads, no layout), simulated in ngspice with
-the kit's models. The run that made each figure is named beside it. There is
-no Verilog-A model yet, so no figure comes from a model.
+first cut: the figures under Characteristics come from the schematic
+(transistors with junction areas and estimated wire loads), simulated in
+ngspice with the kit's models, before the bias and the amplifier were drawn.
+The drawn core and its figures are described under Drawn core. The run that
+made each figure is named beside it. There is no Verilog-A model yet, so no
+figure comes from a model.
 
 Operation
 ---------
@@ -106,6 +108,130 @@ row asks for it. At the 3.3 V setting VIN is at least 3.6 V.
      - 20 us
      - 0.85 to 2.30 us
      - first ``signoff run``
+
+Drawn core
+----------
+
+The bias and the error amplifier are drawn as one cell, ``baulo_core``
+(116.5 x 197.2 um, 22,973 um2), by ``layout/baulo_core.py``. The script reads
+W and L from the sizing tables (``baulo/sizing.py``, ``baulo/sizes``) and the
+nets from ``spice/baulo_core.sp``, so ``make build`` carries a resize into the
+GDS. Every regulator bench now simulates the extracted netlist (Magic,
+capacitance only, 1,077 fF of wiring), and the wire-estimate capacitors of the
+two blocks are gone from the schematic.
+
+.. figure:: layout_core.png
+
+   ``baulo_core``: the resistor strings stand on the left, the transistor rows
+   sit in their rings in the middle, and the metal 3 spines with the port
+   labels run on the right (``make layout-png``).
+
+Each transistor row is a set of diffusion strips in a tap ring on its body
+net. The rows, from the bottom, hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices and arrangement
+   * - Bias core
+     - XMN2A, XMN2B, XMN1, XMN2C, XMN2D (two fingers each), symmetric about
+       XMN1, so the K = 4 group and its unit share a centroid; dummies at the
+       ends of each strip
+   * - NMOS
+     - XMCA, XMCB, XMSWN, XMSD, XMNC, XMNCB, XMSK, XMSR, XMKN1, XMKN2
+   * - Sinks
+     - XMSA and XMSB interdigitated two fingers at a time (ABABAB), XMRS at the
+       end, dummies at both ends
+   * - Input pair
+     - Two rows in one n-well on CS: XMINA and XMINB as a two-by-two common
+       centroid (AB over BA, eight fingers a quadrant), dummies at both ends
+   * - Replica
+     - XMRD2 in its own n-well on RD1
+   * - VBP mirrors
+     - XMPLA and XMPLB interdigitated, then XMP1, XMP2, XMPN and XMPIL, dummies
+       at both ends
+   * - Tail
+     - XMTAIL, 16 fingers between dummies
+   * - PMOS cascodes
+     - XMPILC, XMPCA, XMPCB (amplifier), XMSWT, XMRD1, XMPCB (bias), XMKP1,
+       XMKP2
+   * - Start-up pull-up
+     - XMSU1 to XMSU4 in two rows of two series devices (L = 20 um)
+
+The eight 185 um bars of the output load and the two 34 um bars of the core
+resistor stand upright left of the rows, each string between dummy bars tied to
+VSS, in a p-tap ring. A p-tap ring on VSS surrounds the cell. XMRS shares the
+sinks' strip and is drawn 4.935 um wide against 4.93 um in the schematic
+(0.1%).
+
+``signoff run signoff/baulo_core.toml`` gives zero DRC violations (KLayout's
+deck and Magic's full rules), an LVS match (50 devices and 13 ports) and the
+start-up row on the extracted core alone (bench ``core_startup``, to within 10%
+of the final reference current, read as its copy out of ILIM_BIAS):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 0.98 us
+     - 1.05 us
+     - 1.12 us
+   * - ss_cold
+     - 1.78 us
+     - 1.86 us
+     - 1.91 us
+   * - ff_hot
+     - 0.67 us
+     - 0.72 us
+     - 0.76 us
+
+The regulator benches at tt, on the schematic before the core was drawn and
+on the extracted core (``signoff sim signoff/baulo.toml BENCH --corner tt
+--samples 0``; accuracy is one nominal run without mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted core
+   * - Output error, 2.5 V, 5 mA (accuracy)
+     - -0.068%
+     - -0.086%
+   * - Supply rejection at 50 kHz, 9 runs (psrr)
+     - 52.9 to 60.8 dB
+     - 52.4 to 60.3 dB
+   * - Phase margin, 18 runs (stability)
+     - 73.2 to 90.6 degrees
+     - 70.4 to 90.1 degrees
+   * - Amplifier gain and pole (amp)
+     - 39.73 dB, 2.91 MHz
+     - 39.54 dB, 2.11 MHz
+   * - Systematic offset (amp)
+     - -0.13 mV
+     - -0.34 mV
+   * - Ripple tracking k (amp)
+     - 0.966
+     - 0.964
+   * - Current-limit loop phase margin (ilim_loop)
+     - 90.3 and 92.0 degrees
+     - 90.2 and 91.9 degrees
+   * - Bias start-up at -40, 27, 125 C (bias_startup)
+     - 1.54, 1.55, 1.33 us
+     - 1.53, 1.63, 1.55 us
+
+The lower amplifier pole comes from the drawn wiring: the extraction puts
+48 fF on OUT, 59 and 60 fF on the folding nodes and 60 fF on LEFT, against the
+10 fF and 5 fF of the old estimates. In the drawn core the bias and the
+amplifier share one supply pin, so ``bias_startup`` now reads the reference
+current as its ILIM_BIAS copy, as ``core_startup`` does; the schematic column
+above is the old bench, which read the bias block's own supply current. The
+other corners have not been rerun on the extracted core.
 
 Curves
 ------

@@ -94,6 +94,18 @@ Current-limit loop at ss_cold (open)
    artefact of injecting at the replica gate is not resolved. At ff_hot the
    bench's operating point at VOUT 0.1 V lands with P1 at 158 mA.
 
+Layout
+------
+
+Contact cuts off the 5 nm grid
+   The first GDS of baulo_core failed both DRC decks on several hundred cuts
+   (KLayout licon.2, licon.3, ct.1, ct.2, via.1a and via2.1a, Magic licon.1,
+   licon.2 and mcon.2). Each cut was centred in its strip and then rounded
+   edge by edge, so a centre that fell between grid points gave 0.165 or
+   0.175 um cuts and 0.165 um gaps. The script now snaps a cut's centre before
+   adding the half size, and lays a line of cuts from one snapped centre at an
+   exact pitch. Both decks then passed with no violation.
+
 Simulation
 ----------
 
@@ -146,3 +158,14 @@ Control language
    visible in the next plot, so values that cross an analysis are passed as
    ``.csparam`` or ``set`` variables. An inline ``*`` comment on an instance
    line is read as a subcircuit name, so size reasons follow a ``;``.
+
+Headroom case on the extracted core
+   The headroom case reads each device's margin through ``@m...[vds]``, which
+   needs the schematic's instance names, so ``make headroom`` now runs with
+   ``--schematic``. Its first such run stopped on a ``.nodeset`` syntax error,
+   because the starting guess made by ``make build`` holds the extraction's
+   node names (``xcore.xbias_vbn``, ``xcore.net_...``), which the
+   schematic lacks. ``baulo.nodeset`` now also writes
+   ``build/nodeset/analog_schematic.sp``, with the core's inner nodes under
+   their schematic names and the extraction's own wires left out, and the
+   headroom bench includes that file (121.8 mV at tt, 2.5 V, in a trial run).

@@ -6,7 +6,7 @@ it: headroom, range, stability and start-up at the worst corner, the logic's
 sequences and the CPU time of the longest run. A second reading of the plan
 against the specification added four cases (S1 to S4). Each case below names
 the test or run that covers it and what has been run in this revision. All
-figures are from the schematic (no layout exists yet).
+figures are from the schematic, taken before the core was drawn.
 
 Cases of the first review
 -------------------------

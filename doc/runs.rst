@@ -2,8 +2,8 @@ Recorded runs
 =============
 
 Runs kept out of CI, and the run times that set the CI budget. Every figure
-here is from the schematic (no layout is drawn yet), on this project's 8-core
-machine, with the other runs named alongside it sharing the cores.
+here is from the schematic, taken before the core was drawn, on this project's
+8-core machine, with the other runs named alongside it sharing the cores.
 
 Run times
 ---------

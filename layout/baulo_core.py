@@ -69,24 +69,29 @@ def island(*tokens):
     return Island(list(tokens))
 
 
-# rows bottom to top
+# rows bottom to top: the folding nodes, LEFT and OUT stay short between the
+# cascodes, the sinks and the input pair
 ROWS = [
-    Row("nmos", "n", "VSS", [
-        island("ea.XMCA:2"), island("ea.XMCB:2"), island("ea.XMSWN:2"), island("bias.XMSD:2"),
-        island("bias.XMNC:2"), island("bias.XMNCB:2"), island("bias.XMSK:2"), island("bias.XMSR:2"),
-        island("bias.XMKN1:2"), island("bias.XMKN2:2"),
-    ]),
     # K = 4 around its unit, symmetric about XMN1
     Row("core", "n", "VSS", [
         island("dummy", "bias.XMN2A:2", "bias.XMN2B:2", "dummy"),
         island("dummy", "bias.XMN1:2", "dummy"),
         island("dummy", "bias.XMN2C:2", "bias.XMN2D:2", "dummy"),
     ]),
+    Row("nmos", "n", "VSS", [
+        island("ea.XMCA:2"), island("ea.XMCB:2"), island("ea.XMSWN:2"), island("bias.XMSD:2"),
+        island("bias.XMNC:2"), island("bias.XMNCB:2"), island("bias.XMSK:2"), island("bias.XMSR:2"),
+        island("bias.XMKN1:2"), island("bias.XMKN2:2"),
+    ]),
     # folding sinks interdigitated, replica sink at the end
     Row("sinks", "n", "VSS", [
         island("dummy", "ea.XMSA:2", "ea.XMSB:2", "ea.XMSA:2", "ea.XMSB:2", "ea.XMSA:2", "ea.XMSB:2",
                "ea.XMRS:1", "dummy"),
     ]),
+    # input pair, two by two common centroid in its own well on CS
+    Row("pair_low", "p", "CS", [island("dummy", "ea.XMINA:8", "ea.XMINB:8", "dummy")]),
+    Row("pair_high", "p", "CS", [island("dummy", "ea.XMINB:8", "ea.XMINA:8", "dummy")]),
+    Row("replica", "p", "RD1", [island("ea.XMRD2:2")]),
     # VBP family, load sources interdigitated
     Row("mirrors", "p", "VIN", [
         island("dummy", "ea.XMPLA:2", "ea.XMPLB:2", "ea.XMPLA:2", "ea.XMPLB:2", "bias.XMP1:2", "bias.XMP2:2",
@@ -99,13 +104,9 @@ ROWS = [
     ]),
     Row("pullup_low", "p", "VIN", [island("bias.XMSU1:1", "bias.XMSU2:1")]),
     Row("pullup_high", "p", "VIN", [island("bias.XMSU3:1", "bias.XMSU4:1")]),
-    # input pair, two by two common centroid in its own well on CS
-    Row("pair_low", "p", "CS", [island("dummy", "ea.XMINA:8", "ea.XMINB:8", "dummy")]),
-    Row("pair_high", "p", "CS", [island("dummy", "ea.XMINB:8", "ea.XMINA:8", "dummy")]),
-    Row("replica", "p", "RD1", [island("ea.XMRD2:2")]),
 ]
 
-# resistor strings, each between dummies, stood upright left of the rows
+# resistor strings, each between dummies, stood upright left of the rows with their heads down
 STRINGS = [
     ("ea", ["XRL1", "XRL2", "XRL3", "XRL4", "XRL5", "XRL6", "XRL7", "XRL8"]),
     ("bias", ["XR1", "XR2"]),
@@ -508,8 +509,24 @@ def build(devices):
     drawing = Drawing("baulo_core")
     wiring = Wiring()
 
-    # rows bottom to top
-    y, previous = 0.0, None
+    # resistor strings left of the rows, drawn along x and turned upright with their heads
+    # down, so that the string ends reach the spines below the rows
+    bank = Drawing("baulo_core_strings")
+    (local_low, local_high), ends = draw_strings(bank, devices)
+    (bx0, by0), (bx1, by1) = bank.cell.bounding_box()
+    rows_left = -RING_SIDE - TAP_WIDTH - 0.33
+    origin = (snap(rows_left - 2.0 - by1), snap(bx1))
+
+    def upright(x, y):
+        return origin[0] + y, origin[1] - x
+
+    drawing.cell.add(gdstk.Reference(bank.cell, origin, rotation=-math.pi / 2))
+    for net, x, yl in ends:
+        ex, ey = upright(x, yl)
+        wiring.tracks.append((net, ey, ex, None))
+
+    # rows bottom to top, above the string ends' wires
+    y, previous = snap(max(track[1] for track in wiring.tracks) + TRACK_WIDTH / 2 + 1.0), None
     row_extent = []
     for placed in placed_rows:
         channels = channel_nets(placed, spines)
@@ -546,23 +563,6 @@ def build(devices):
     for index, net in enumerate(order):
         wiring.spines[net] = rows_right + index * SPINE_PITCH
     spines_right = rows_right + (len(order) - 1) * SPINE_PITCH
-
-    # resistor strings left of the rows, drawn along x and turned upright, heads on top
-    bank = Drawing("baulo_core_strings")
-    (local_low, local_high), ends = draw_strings(bank, devices)
-    (bx0, by0), (bx1, by1) = bank.cell.bounding_box()
-    rows_left = -RING_SIDE - TAP_WIDTH - 0.33
-    origin = (snap(rows_left - 2.0 + by0), snap(-bx0))
-
-    def upright(x, y):
-        return origin[0] - y, origin[1] + x
-
-    drawing.cell.add(gdstk.Reference(bank.cell, origin, rotation=math.pi / 2))
-    for net, x, yl in ends:
-        ex, ey = upright(x, yl)
-        if ey < y + 1.0:
-            raise ValueError(f"the wire of string end {net} would cross the rows")
-        wiring.tracks.append((net, ey, ex, None))
 
     # tracks and stubs onto their spines
     for net, ty, x0, _ in wiring.tracks:

@@ -14,7 +14,7 @@ gain, is what gives the supply rejection at 50 kHz.
 
 ```
  VIN ─┬───────────┬──────────────┬──────────────┬────────────────┐
-      │           │              │              │                │
+      │     ┌─────┴── baulo_core ┴─┐            │                │
   baulo_lim   baulo_bias ──► baulo_ea ──► baulo_buf ──► gate ──► baulo_pass ──► VOUT ── 1 uF
   shunt at    beta-mult.     folded       PMOS SF               P1, pull-ups,        │
   5.15 V      + start-up     cascode ◄─ FB ◄── baulo_div ◄──── SENSE ◄───────────────┘
@@ -27,9 +27,9 @@ gain, is what gives the supply rejection at 50 kHz.
 
 ## Results
 
-Every figure is from the schematic (transistors with junction areas and
-estimated wire loads; no layout and no model yet), in ngspice with the kit's
-models, over the corners tt (4.0 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot
+Every figure in this table is from the schematic (transistors with junction
+areas and estimated wire loads; no model yet), taken before the bias and the
+amplifier were drawn as `baulo_core`, in ngspice with the kit's models, over the corners tt (4.0 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot
 (5.0 V, 125 C). "signoff sim" is `signoff sim signoff/baulo.toml BENCH --corner
 tt,ss_cold,ff_hot`; "signoff run" is the first whole `signoff run`; "CI signoff
 run" is `.ci/run` on a clean clone, which repeated every row and gave the same
@@ -51,6 +51,12 @@ figures for the rows met (verdict SIGNOFF OPEN).
 | Limiter loop phase margin | 45 deg | 70.7 to 98.2 deg | signoff run | met |
 | Bias start-up to 10% | 20 us | 0.85 to 2.30 us | signoff run | met |
 | Model agreement, sequencer bench and flow | | | | not built yet |
+
+The bias and the amplifier are now drawn as one cell, `baulo_core`
+(`layout/baulo_core.py`, `doc/layout_core.png`), and every regulator bench
+simulates its extracted netlist. `signoff run signoff/baulo_core.toml` passes
+(DRC, LVS and the core's start-up row); the tt figures of the regulator
+benches on the extracted core are in `doc/datasheet.rst`.
 
 The open items, with what was seen, are in `signoff/pending`; the design
 failures met so far are in `doc/design_notes.rst`.
@@ -81,7 +87,8 @@ filter has charged; EN low does not restart that wait.
 |---|---|
 | `make wakeup` | The main job: the whole macro with its sequencer as transistors waking up at tt (`CORNER=ss_cold` for another corner), and `doc/wakeup_tt.png` of VIN, VOUT, EN and PGOOD. About 30 minutes. |
 | `make check` | The test command: the Python tests, then `signoff run` on every configuration in `signoff/`, then the list of open items in `signoff/pending`. |
-| `make build` | Everything from source: gm/ID tables, sizes, the synthesised sequencer as a SPICE subcircuit and the operating-point starting guess. |
+| `make build` | Everything from source: gm/ID tables, sizes, the synthesised sequencer as a SPICE subcircuit, the GDS of the drawn core and the operating-point starting guess. |
+| `make layout-png` | `doc/layout_core.png` from the core's GDS. |
 | `make cases` | The review cases kept out of CI (headroom, 315 Ohm source, EN high through a VIN ramp, VCCD rising last, VIN dip, slow VIN ramp with VCCD absent). Their results are in `doc/runs.rst`. |
 
 CI runs `.ci/run`, which makes a virtual environment from `requirements.txt`,
@@ -93,7 +100,8 @@ runs `make build` and then `make check`.
   only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
   failed is listed in `signoff/pending`.
 - ngspice 45 with the SKY130 models under `$PDK_ROOT`, Yosys with read_slang,
-  and Python 3.11 with numpy, spicelib, matplotlib and pytest.
+  and Python 3.11 with numpy, spicelib, matplotlib, pytest and gdstk. Magic
+  and netgen (through `signoff`) check and extract the drawn core.
 
 ## Documents
 
