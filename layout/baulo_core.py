@@ -304,11 +304,11 @@ class Wiring:
 
     spines: dict = field(default_factory=dict)      # net: x
     reach: dict = field(default_factory=dict)       # net: [y]
-    tracks: list = field(default_factory=list)      # (net, y, x0, x1)
+    tracks: list = field(default_factory=list)      # (net, y, x of the far end)
 
 
-def route_plan(placed_rows):
-    """Nets that need a spine: ports, well nets, and nets that leave their row or join its two channels."""
+def route_plan(placed_rows, string_ends):
+    """Nets that need a spine: ports, wells, string ends, and nets that leave their row or join its two channels."""
     rows_of, both = {}, set()
     for placed in placed_rows:
         top = {net for _, net, _, _ in placed.drains}
@@ -316,7 +316,7 @@ def route_plan(placed_rows):
         both |= top & bottom
         for net in top | bottom | {placed.row.well}:
             rows_of.setdefault(net, set()).add(placed.row.name)
-    spines = set(PORTS) | both | {"CS", "RD1", "OUT", "REP", "NS"}
+    spines = set(PORTS) | both | set(string_ends) | {placed.row.well for placed in placed_rows}
     spines |= {net for net, rows in rows_of.items() if len(rows) > 1}
     return spines
 
@@ -360,7 +360,7 @@ def draw_row(drawing, placed, y0, spines, wiring, channels):
 
     # gates, contacted below the diffusion
     contact_y = y0 + sum(GATE_CONTACT) / 2
-    for index, (x, finger, width, length) in enumerate(placed.fingers):
+    for x, finger, width, length in placed.fingers:
         drawing.box(POLY, x - length / 2, y0 + GATE_CONTACT[0] - 0.08, x + length / 2, y0 + width + 0.13)
         drawing.square(LICON, x, contact_y, 0.17)
         drawing.square(LI, x, contact_y, 0.33)
@@ -384,14 +384,14 @@ def draw_row(drawing, placed, y0, spines, wiring, channels):
     stub_x, stub_y = ring_right + TAP_WIDTH / 2, y0 + h / 2
     drawing.mcon(stub_x, stub_y)
     drawing.via1(stub_x, stub_y)
-    wiring.tracks.append((row.well, stub_y, stub_x, None))
+    wiring.tracks.append((row.well, stub_y, stub_x))
 
     # tracks: to the spine, or between the row's own contacts
     for side, ys in (("top", top_y), ("bottom", bottom_y)):
         for net, y in ys.items():
             xs = reach.get((side, net), [])
             if net in spines:
-                wiring.tracks.append((net, y, min(xs), None))
+                wiring.tracks.append((net, y, min(xs)))
             else:
                 drawing.box(MET2, min(xs) - 0.16, y - TRACK_WIDTH / 2, max(xs) + 0.16, y + TRACK_WIDTH / 2)
     return ring_bottom_outer - CHANNEL_MARGIN - len(bottom_nets) * TRACK_PITCH, \
@@ -505,7 +505,6 @@ def build(devices):
             raise ValueError(f"{key}: {device.fingers} fingers cannot make W = {device.width}")
 
     placed_rows = [place_row(row, devices) for row in ROWS]
-    spines = route_plan(placed_rows)
     drawing = Drawing("baulo_core")
     wiring = Wiring()
 
@@ -523,7 +522,8 @@ def build(devices):
     drawing.cell.add(gdstk.Reference(bank.cell, origin, rotation=-math.pi / 2))
     for net, x, yl in ends:
         ex, ey = upright(x, yl)
-        wiring.tracks.append((net, ey, ex, None))
+        wiring.tracks.append((net, ey, ex))
+    spines = route_plan(placed_rows, [net for net, _, _ in ends])
 
     # rows bottom to top, above the string ends' wires
     y, previous = snap(max(track[1] for track in wiring.tracks) + TRACK_WIDTH / 2 + 1.0), None
@@ -565,7 +565,7 @@ def build(devices):
     spines_right = rows_right + (len(order) - 1) * SPINE_PITCH
 
     # tracks and stubs onto their spines
-    for net, ty, x0, _ in wiring.tracks:
+    for net, ty, x0 in wiring.tracks:
         sx = wiring.spines[net]
         drawing.box(MET2, x0 - 0.16, ty - TRACK_WIDTH / 2, sx + 0.185, ty + TRACK_WIDTH / 2)
         drawing.via2(sx, ty)
