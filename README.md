@@ -30,7 +30,8 @@ gain, is what gives the supply rejection at 50 kHz.
 Every figure in this table is from the schematic (transistors with junction
 areas and estimated wire loads; no model yet), taken before the bias and the
 amplifier were drawn as `baulo_core`, in ngspice with the kit's models, over
-the corners tt (4.0 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (5.0 V, 125 C). "signoff sim" is `signoff sim signoff/baulo.toml BENCH --corner
+the corners tt (4.0 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (5.0 V,
+125 C). "signoff sim" is `signoff sim signoff/baulo.toml BENCH --corner
 tt,ss_cold,ff_hot`; "signoff run" is the first whole `signoff run`; "CI signoff
 run" is `.ci/run` on a clean clone, which repeated every row and gave the same
 figures for the rows met (verdict SIGNOFF OPEN).
