@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build venv gmid sizing nodeset seq check test signoff wakeup clean
+.PHONY: all build venv gmid sizing layout layout-png nodeset seq check test signoff wakeup clean
 
 all: build
 
@@ -17,7 +17,7 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: venv gmid seq sizing nodeset
+build: venv gmid seq sizing layout nodeset
 
 # gm/ID tables and the sizes read from them
 gmid: build/gmid/.done
@@ -30,11 +30,19 @@ build/sizing.txt: build/gmid/.done baulo/sizing.py $(wildcard baulo/sizes/*.py)
 	python3 -m baulo.sizing > $@.tmp && mv $@.tmp $@
 	cat $@
 
+# drawn core, from the same sizes
+layout: build/layout/baulo_core.gds
+build/layout/baulo_core.gds: layout/baulo_core.py build/sizing.txt spice/baulo_core.sp | venv
+	python3 layout/baulo_core.py --out $@
+
+layout-png: build/layout/baulo_core.gds
+	python3 layout/plot_core.py $< -o doc/layout_core.png
+
 # starting guess for the operating points of the analog benches, one for each corner
 nodeset: build/nodeset/analog.sp
-build/nodeset/analog.sp: $(wildcard spice/*.sp) benches/startup_state.sp $(wildcard benches/lib/*.sp) baulo/nodeset.py | venv
+build/nodeset/analog.sp: $(wildcard spice/*.sp) build/layout/baulo_core.gds benches/startup_state.sp $(wildcard benches/lib/*.sp) baulo/nodeset.py | venv
 	signoff sim signoff/baulo.toml startup_state --corner tt,ss_cold,ff_hot
-	python3 -m baulo.nodeset merge build/nodeset $@
+	python3 -m baulo.nodeset merge build/nodeset $@ --schematic build/nodeset/analog_schematic.sp
 
 # sequencer: RTL to kit cells to a SPICE subcircuit
 seq: build/spice/baulo_seq.spice
@@ -73,7 +81,7 @@ clean:
 cases: headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip powerdown-slow
 
 headroom: build
-	signoff sim signoff/baulo.toml headroom --corner ss_cold --at vset=1.8,2.5
+	signoff sim signoff/baulo.toml headroom --corner ss_cold --at vset=1.8,2.5 --schematic
 
 wakeup-315: build
 	signoff sim signoff/baulo.toml wakeup --corner ss_cold --at rsrc=315 --out build/signoff/case_wakeup_315

@@ -52,3 +52,10 @@ def test_missing_corner_fails(tmp_path):
     limits.write_text('[[corner]]\nname = "tt"\nparams = {vccd = 1.8}\n')
     with pytest.raises(rawdata.MeasurementError):
         nodeset.merge(tmp_path, tmp_path / "out.sp", limits)
+
+
+def test_schematic_names_of_a_drawn_block():
+    values = {"v(xrig.xdut.fb)": 1.2, "v(xrig.xdut.xcore.xbias_vbn)": 0.9, "v(xrig.xdut.xcore.xea_folda)": 0.5,
+              "v(xrig.xdut.xcore.net_42_1_162_95)": 2.0, "v(xrig.xdut.xcore.x120)": 1.0}
+    assert nodeset.schematic_names(values) == {
+        "v(xrig.xdut.fb)": 1.2, "v(xrig.xdut.xcore.xbias.vbn)": 0.9, "v(xrig.xdut.xcore.xea.folda)": 0.5}
