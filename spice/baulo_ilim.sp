@@ -74,7 +74,10 @@ XNRM CMP RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 
 * EAOUT pull-up
 XCPU CMP ILIM_EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off clamp
 XCC CMP CM sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF Miller, dominant pole of the limit loop
-XCSW EAOUT ILIM_EN_HB CM VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; Miller cap off EAOUT in RUN
+* The amplifier output sits at 1.1 to 1.2 V in soft start, where the PMOS alone is
+* off at ss, -40 C, so an NMOS beside it makes a transmission gate.
+XCSW EAOUT ILIM_EN_HB CM VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; Miller cap off EAOUT in RUN, upper half of the swing
+XCSWN EAOUT ILIM_EN_H CM VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; TG at most 12 kOhm (ss, -40 C, VIN 3.0 V), zero with 5 pF above 2.6 MHz
 XPU EAOUT CMP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=22.06 l=0.5 ad=6.3974 as=6.3974 pd=44.7 ps=44.7  ; gm/ID 10, 40 uA
 
 CVRS VRS VSS 5f  ; wire estimate

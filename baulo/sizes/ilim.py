@@ -13,6 +13,8 @@ DEVICES = [
     Sized(tuple(f"XNR{i}" for i in range(20)) + ("XNRM",), "nfet", length=1.0, gm_id=10, current=1e-6,
           why="replica mirror, 20 units to one"),
     Fixed(("XCSW",), "pfet", width=2.0, length=0.5, why="disconnects the Miller cap in RUN, also its zero-nulling resistor"),
+    Fixed(("XCSWN",), "nfet", width=2.0, length=0.5,
+          why="NMOS half of the Miller switch, on at the soft-start level; at most 12 kOhm with XCSW"),
     Sized(("XPU",), "pfet", length=0.5, gm_id=10, current=40e-6, why="EAOUT pull-up, outpulls the amplifier sink"),
     Sized(("XRC",), "pfet", length=0.5, gm_id=10, current=20e-6, why="replica cascode, holds the drain near VOUT"),
     Sized(("XMX",), "pfet", length=0.5, gm_id=10, current=2e-6, why="VOUT level shift, XRC density"),
