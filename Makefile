@@ -68,8 +68,8 @@ clean:
 	rm -rf build
 
 # cases run outside CI, whose results are recorded in doc/runs.rst
-.PHONY: cases headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip powerdown-slow
-cases: headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip powerdown-slow
+.PHONY: cases headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip powerdown-slow softstart
+cases: headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip powerdown-slow softstart
 
 headroom: build
 	signoff sim signoff/baulo.toml headroom --corner ss_cold --at vset=1.8,2.5
@@ -88,3 +88,7 @@ wakeup-dip: build
 
 powerdown-slow: build
 	signoff sim signoff/baulo.toml powerdown_novccd --corner tt --at tramp=10m --out build/signoff/case_powerdown_slow
+
+softstart: build
+	signoff sim signoff/baulo.toml softstart --corner ss_cold --at vstart=0.1,3.2 -j 2 --out build/signoff/case_softstart
+	signoff sim signoff/baulo.toml softstart --corner ss_cold,ff_hot --at vstart=3.3 --at tswitch=25u -j 2 --out build/signoff/case_softstart_run
