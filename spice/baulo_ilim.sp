@@ -1,10 +1,13 @@
 * baulo_ilim: soft-start current limit through a P1 replica
-.subckt baulo_ilim VIN VSS VREF VOUT GATE EAOUT ILIM_BIAS ILIM_EN_H ILIM_EN_HB
+.subckt baulo_ilim VIN VSS VREF VOUT GATE EAOUT ILIM_BIAS ILIM_EN_H ILIM_EN_HB SRV_O SRV_I REF_O REF_I
 
 * bias
 XNEN ILIM_BIAS ILIM_EN_H NBI VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; switch, drop only
 XNB NBI NBI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.88 l=1 ad=1.1252 as=1.1252 pd=8.34 ps=8.34  ; gm/ID 12
 XNOFF NBI ILIM_EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off clamp
+XPBS PBI NBI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.94 l=1 ad=0.5626 as=0.5626 pd=4.46 ps=4.46  ; gm/ID 12, half of ILIM_BIAS
+XPBD PBI PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.59 l=1 ad=1.3311 as=1.3311 pd=9.76 ps=9.76  ; gm/ID 12, PMOS tail bias
+XPBOFF PBI ILIM_EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off clamp
 
 * reference current, VREF across XRR
 XAT AT NBI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.94 l=1 ad=0.5626 as=0.5626 pd=4.46 ps=4.46  ; gm/ID 12, half of ILIM_BIAS
@@ -19,57 +22,100 @@ XRR0 VRS rr1 VSS sky130_fd_pr__res_high_po w=1 l=45  ; 60 k in all, 20 uA at 1.2
 XRR1 rr1 rr2 VSS sky130_fd_pr__res_high_po w=1 l=45
 XRR2 rr2 rr3 VSS sky130_fd_pr__res_high_po w=1 l=45
 XRR3 rr3 VSS VSS sky130_fd_pr__res_high_po w=1 l=45
-XPR0 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92  ; gm/ID 10, unit of 1 uA
-XPR1 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR2 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR3 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR4 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR5 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR6 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR7 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR8 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR9 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR10 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR11 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR12 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR13 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR14 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR15 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR16 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR17 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR18 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPR19 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XPRM CMP PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92  ; gm/ID 10, one unit
+XPR0 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; gm/ID 10, unit of 1 uA, L 4 for its output resistance
+XPR1 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR2 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR3 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR4 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR5 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR6 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR7 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR8 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR9 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR10 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR11 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR12 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR13 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR14 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR15 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR16 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR17 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR18 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR19 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
 
-* replica
-XREP RD GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1/1000 of P1
-XRC RC VX RD RD sky130_fd_pr__pfet_g5v0d10v5 w=11.03 l=0.5 ad=3.1987 as=3.1987 pd=22.64 ps=22.64  ; gm/ID 10, same density as XMX
-XREN RN ILIM_EN_HB RC VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; switch, drop only
+* 2 uA into the reference sink, its mirror held at the diodes' VSD by a cascode
+* that hands over to VOUT when VIN - VOUT falls below about 1.3 V
+XPRM0 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; one unit
+XPRM1 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; one unit
+XPC DM PC PX VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10, cascode, L 1 for little impact ionization
+XPCD1A PC1 PC1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; one unit, sets the mirror's VSD
+XPCD1B PC1 PC1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; one unit, sets the mirror's VSD
+XPCD2 PC PC PC1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; as XPC
+XPCS PC NBI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; gm/ID 12, 2 uA
 
-* drain of the replica follows VOUT
-XMX VX VX VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78  ; gm/ID 10, one tenth of XRC
-XMXS VX NBI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; gm/ID 12, 2 uA
-XNR0 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56  ; gm/ID 10, unit of 1 uA
-XNR1 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR2 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR3 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR4 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR5 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR6 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR7 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR8 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR9 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR10 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR11 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR12 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR13 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR14 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR15 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR16 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR17 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR18 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNR19 RN RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-XNRM CMP RN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56  ; gm/ID 10, one unit
+* replica, its drain held at VOUT by the servo
+XREP RD GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1/1000 of P1, one finger of P1's
+XSV0 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; gm/ID 12 at 2 uA, unit of the sinks
+XSV1 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV2 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV3 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV4 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV5 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV6 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV7 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV8 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV9 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XCV SRV_O RD sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF Miller, servo crossover near 3 MHz
+
+* reference sink, its drain held at VOUT by a second servo of the same design,
+* so that it carries the reference at the replica's VDS
+XSRM DM REF_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; one unit, a tenth of the replica sink
+XCR REF_O DM sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF Miller, as XCV
+
+* servo of the replica drain: complementary input pairs, their currents summed
+* into SRV_O, so it holds RD at VOUT from 0.1 V to within 0.4 V of VIN
+XVNT VTN NBI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.94 l=1 ad=0.5626 as=0.5626 pd=4.46 ps=4.46  ; gm/ID 12, half of ILIM_BIAS
+XVN1 VPA RD VTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.99 l=1 ad=0.5771 as=0.5771 pd=4.56 ps=4.56  ; gm/ID 15, upper input range
+XVN2 VPB VOUT VTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.99 l=1 ad=0.5771 as=0.5771 pd=4.56 ps=4.56  ; gm/ID 15, upper input range
+XVPT VTP PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.59 l=1 ad=1.3311 as=1.3311 pd=9.76 ps=9.76  ; as XPBD
+XVP1 VNA RD VTP VTP sky130_fd_pr__pfet_g5v0d10v5 w=4.84 l=1 ad=1.4036 as=1.4036 pd=10.26 ps=10.26  ; gm/ID 15, lower input range, own well
+XVP2 VNB VOUT VTP VTP sky130_fd_pr__pfet_g5v0d10v5 w=4.84 l=1 ad=1.4036 as=1.4036 pd=10.26 ps=10.26  ; gm/ID 15, lower input range, own well
+XVDA VNA VNA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
+XVDB VNB VNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
+XVMA VPB VNA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
+XVMB VPA VNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
+XVLA VPA VPA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
+XVLB VPB VPB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
+XVOA SRV_O VPA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
+XVOB VQ VPB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
+XVQ VQ VQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
+XVQM SRV_O VQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
+XVOFF SRV_O ILIM_EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off clamp
+
+* servo of the reference sink, the same design
+XRNT RTN NBI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.94 l=1 ad=0.5626 as=0.5626 pd=4.46 ps=4.46  ; gm/ID 12, half of ILIM_BIAS
+XRN1 RPA DM RTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.99 l=1 ad=0.5771 as=0.5771 pd=4.56 ps=4.56  ; gm/ID 15, upper input range
+XRN2 RPB VOUT RTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.99 l=1 ad=0.5771 as=0.5771 pd=4.56 ps=4.56  ; gm/ID 15, upper input range
+XRPT RTP PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.59 l=1 ad=1.3311 as=1.3311 pd=9.76 ps=9.76  ; as XPBD
+XRP1 RNA DM RTP RTP sky130_fd_pr__pfet_g5v0d10v5 w=4.84 l=1 ad=1.4036 as=1.4036 pd=10.26 ps=10.26  ; gm/ID 15, lower input range, own well
+XRP2 RNB VOUT RTP RTP sky130_fd_pr__pfet_g5v0d10v5 w=4.84 l=1 ad=1.4036 as=1.4036 pd=10.26 ps=10.26  ; gm/ID 15, lower input range, own well
+XRDA RNA RNA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
+XRDB RNB RNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
+XRMA RPB RNA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
+XRMB RPA RNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
+XRLA RPA RPA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
+XRLB RPB RPB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
+XROA REF_O RPA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
+XROB RQ RPB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
+XRQ RQ RQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
+XRQM REF_O RQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
+XROFF REF_O ILIM_EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off clamp
+
+* comparison of the two sink gates, one unit each
+XKV CMP SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; one unit, as a replica sink unit
+XKR CD REF_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; one unit, as XSRM
+XCD CD CD VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10, 2 uA
+XCDM CMP CD VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10, 2 uA
 
 * EAOUT pull-up
 XCPU CMP ILIM_EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off clamp
