@@ -21,6 +21,6 @@ Xbuf VIN VSS eaout gate vbp baulo_buf
 Xpass VIN VSS VOUT gate eaout amp_en_h amp_en_hb baulo_pass
 Xdiv SENSE fb VSS tap0_h tap1_h tap2_h baulo_div
 
-* soft-start current limit; its servos are closed here, so a bench can open them
-Xilim VIN VSS VREF VOUT gate eaout ilim_bias ilim_en_h ilim_en_hb ilim_srv ilim_srv ilim_ref ilim_ref baulo_ilim
+* soft-start current limit; its servos are closed here, so that a bench can open them
+Xilim VIN VSS VREF VOUT gate eaout ilim_bias ilim_en_h ilim_en_hb ilim_rd ilim_rd ilim_dm ilim_dm baulo_ilim
 .ends baulo_analog

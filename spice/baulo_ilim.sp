@@ -1,5 +1,5 @@
 * baulo_ilim: soft-start current limit through a P1 replica
-.subckt baulo_ilim VIN VSS VREF VOUT GATE EAOUT ILIM_BIAS ILIM_EN_H ILIM_EN_HB SRV_O SRV_I REF_O REF_I
+.subckt baulo_ilim VIN VSS VREF VOUT GATE EAOUT ILIM_BIAS ILIM_EN_H ILIM_EN_HB RD RDS DM DMS
 
 * bias
 XNEN ILIM_BIAS ILIM_EN_H NBI VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; switch, drop only
@@ -43,11 +43,29 @@ XPR17 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 
 XPR18 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
 XPR19 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
 
-* 2 uA into the reference sink, its mirror held at the diodes' VSD by a cascode
+* 20 uA into the reference sink, its mirror held at the diodes' VSD by a cascode
 * that hands over to VOUT when VIN - VOUT falls below about 1.3 V
-XPRM0 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; one unit
-XPRM1 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; one unit
-XPC DM PC PX VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10, cascode, L 1 for little impact ionization
+XPRM0 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit, as XPR0
+XPRM1 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM2 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM3 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM4 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM5 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM6 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM7 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM8 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM9 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM10 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM11 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM12 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM13 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM14 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM15 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM16 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM17 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM18 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM19 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPC DM PC PX VIN sky130_fd_pr__pfet_g5v0d10v5 w=23.3 l=1 ad=6.757 as=6.757 pd=47.18 ps=47.18  ; gm/ID 10, cascode, L 1 for little impact ionization
 XPCD1A PC1 PC1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; one unit, sets the mirror's VSD
 XPCD1B PC1 PC1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; one unit, sets the mirror's VSD
 XPCD2 PC PC PC1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; as XPC
@@ -55,30 +73,41 @@ XPCS PC NBI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 
 
 * replica, its drain held at VOUT by the servo
 XREP RD GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1/1000 of P1, one finger of P1's
-XSV0 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; gm/ID 12 at 2 uA, unit of the sinks
-XSV1 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV2 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV3 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV4 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV5 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV6 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV7 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV8 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV9 RD SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XCV SRV_O RD sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF Miller, servo crossover near 3 MHz
+XSV0 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; gm/ID 12 at 2 uA, unit of the sinks
+XSV1 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV2 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV3 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV4 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV5 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV6 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV7 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV8 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV9 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XCV SG RD sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF Miller, servo crossover near 3 MHz
 
 * reference sink, its drain held at VOUT by a second servo of the same design,
 * so that it carries the reference at the replica's VDS
-XSRM DM REF_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; one unit, a tenth of the replica sink
-XCR REF_O DM sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF Miller, as XCV
+XSRM0 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit, as the replica sink
+XSRM1 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSRM2 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSRM3 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSRM4 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSRM5 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSRM6 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSRM7 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSRM8 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSRM9 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XCR GR DM sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF Miller, as XCV
 
 * servo of the replica drain: complementary input pairs, their currents summed
-* into SRV_O, so it holds RD at VOUT from 0.1 V to within 0.4 V of VIN
+* into SG, so it holds RD at VOUT from 0.1 V to within 0.4 V of VIN. Its sense
+* input RDS is a port of its own, joined to RD in baulo_analog, so that a bench
+* can open the loop at a gate.
 XVNT VTN NBI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.94 l=1 ad=0.5626 as=0.5626 pd=4.46 ps=4.46  ; gm/ID 12, half of ILIM_BIAS
-XVN1 VPA RD VTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.99 l=1 ad=0.5771 as=0.5771 pd=4.56 ps=4.56  ; gm/ID 15, upper input range
+XVN1 VPA RDS VTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.99 l=1 ad=0.5771 as=0.5771 pd=4.56 ps=4.56  ; gm/ID 15, upper input range
 XVN2 VPB VOUT VTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.99 l=1 ad=0.5771 as=0.5771 pd=4.56 ps=4.56  ; gm/ID 15, upper input range
 XVPT VTP PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.59 l=1 ad=1.3311 as=1.3311 pd=9.76 ps=9.76  ; as XPBD
-XVP1 VNA RD VTP VTP sky130_fd_pr__pfet_g5v0d10v5 w=4.84 l=1 ad=1.4036 as=1.4036 pd=10.26 ps=10.26  ; gm/ID 15, lower input range, own well
+XVP1 VNA RDS VTP VTP sky130_fd_pr__pfet_g5v0d10v5 w=4.84 l=1 ad=1.4036 as=1.4036 pd=10.26 ps=10.26  ; gm/ID 15, lower input range, own well
 XVP2 VNB VOUT VTP VTP sky130_fd_pr__pfet_g5v0d10v5 w=4.84 l=1 ad=1.4036 as=1.4036 pd=10.26 ps=10.26  ; gm/ID 15, lower input range, own well
 XVDA VNA VNA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
 XVDB VNB VNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
@@ -86,18 +115,18 @@ XVMA VPB VNA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813
 XVMB VPA VNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
 XVLA VPA VPA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
 XVLB VPB VPB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
-XVOA SRV_O VPA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
+XVOA SG VPA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
 XVOB VQ VPB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
 XVQ VQ VQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
-XVQM SRV_O VQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
-XVOFF SRV_O ILIM_EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off clamp
+XVQM SG VQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
+XVOFF SG ILIM_EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off clamp
 
-* servo of the reference sink, the same design
+* servo of the reference sink, the same design, sense input DMS
 XRNT RTN NBI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.94 l=1 ad=0.5626 as=0.5626 pd=4.46 ps=4.46  ; gm/ID 12, half of ILIM_BIAS
-XRN1 RPA DM RTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.99 l=1 ad=0.5771 as=0.5771 pd=4.56 ps=4.56  ; gm/ID 15, upper input range
+XRN1 RPA DMS RTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.99 l=1 ad=0.5771 as=0.5771 pd=4.56 ps=4.56  ; gm/ID 15, upper input range
 XRN2 RPB VOUT RTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.99 l=1 ad=0.5771 as=0.5771 pd=4.56 ps=4.56  ; gm/ID 15, upper input range
 XRPT RTP PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.59 l=1 ad=1.3311 as=1.3311 pd=9.76 ps=9.76  ; as XPBD
-XRP1 RNA DM RTP RTP sky130_fd_pr__pfet_g5v0d10v5 w=4.84 l=1 ad=1.4036 as=1.4036 pd=10.26 ps=10.26  ; gm/ID 15, lower input range, own well
+XRP1 RNA DMS RTP RTP sky130_fd_pr__pfet_g5v0d10v5 w=4.84 l=1 ad=1.4036 as=1.4036 pd=10.26 ps=10.26  ; gm/ID 15, lower input range, own well
 XRP2 RNB VOUT RTP RTP sky130_fd_pr__pfet_g5v0d10v5 w=4.84 l=1 ad=1.4036 as=1.4036 pd=10.26 ps=10.26  ; gm/ID 15, lower input range, own well
 XRDA RNA RNA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
 XRDB RNB RNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
@@ -105,15 +134,15 @@ XRMA RPB RNA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813
 XRMB RPA RNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
 XRLA RPA RPA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
 XRLB RPB RPB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
-XROA REF_O RPA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
+XROA GR RPA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
 XROB RQ RPB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  ; gm/ID 12
 XRQ RQ RQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
-XRQM REF_O RQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
-XROFF REF_O ILIM_EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off clamp
+XRQM GR RQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.97 l=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52  ; gm/ID 12
+XROFF GR ILIM_EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off clamp
 
 * comparison of the two sink gates, one unit each
-XKV CMP SRV_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; one unit, as a replica sink unit
-XKR CD REF_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; one unit, as XSRM
+XKV CMP SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; one unit, as a replica sink unit
+XKR CD GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; one unit, as XSRM0
 XCD CD CD VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10, 2 uA
 XCDM CMP CD VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10, 2 uA
 
