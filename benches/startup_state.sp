@@ -5,23 +5,31 @@ Baulo analog top started from 0 V, for the operating-point starting guess
 .include spice/baulo_analog.sp
 
 * supply ramped from 0 V, so the first solution is trivial and the rest is a
-* start-up transient that ends in regulation at 5 mA, once for each setting
-.param vset=1.8
+* start-up transient that ends in regulation at 5 mA, once for each setting in
+* RUN and once in SOFT (current limit enabled)
+.param vset=1.8 ilim=0
 .param vcorner={vdd}
 Xrig vin vout vout baulo_rig vset={vset} vpin={vset > 3 ? max(vcorner, 3.6) : vcorner} iload=5m ripple=0 tramp=200u
-+ vccd={vccd} vref={vref}
++ ilim={ilim} vccd={vccd} vref={vref}
 
 .control
 save all
-foreach setting 1.8 2.5 3.3
-  alterparam vset=$setting
-  reset
-  tran 1u 1.5m 0 5u
-  let vout_end = v(vout)[length(v(vout)) - 1]
-  if abs(vout_end/$setting - 1) gt 0.02
-    echo "error: the start-up at $setting V ends at VOUT $&vout_end V, not in regulation"
-  else
-    write startup_{$setting}.raw all
+foreach ilimit 0 1
+  alterparam ilim=$ilimit
+  foreach setting 1.8 2.5 3.3
+    alterparam vset=$setting
+    reset
+    tran 1u 1.5m 0 5u
+    let vout_end = v(vout)[length(v(vout)) - 1]
+    if abs(vout_end/$setting - 1) gt 0.02
+      echo "error: the start-up at $setting V with ilim=$ilimit ends at VOUT $&vout_end V, not in regulation"
+    else
+      if $ilimit eq 1
+        write startup_soft_{$setting}.raw all
+      else
+        write startup_{$setting}.raw all
+      end
+    end
   end
 end
 .endc

@@ -146,13 +146,14 @@ XKR CD GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd
 XCD CD CD VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10, 2 uA
 XCDM CMP CD VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10, 2 uA
 
-* EAOUT pull-up
+* EAOUT pull-up, its Miller capacitor driven from a follower of EAOUT. The
+* capacitor on EAOUT itself left 45 degrees in the regulation loop in SOFT, where
+* CMP sits at VIN while the limit is idle; the follower hides it, and with its
+* bias gone in RUN it needs no switch.
 XCPU CMP ILIM_EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off clamp
-XCC CMP CM sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF Miller, dominant pole of the limit loop
-* The amplifier output sits at 1.1 to 1.2 V in soft start, where the PMOS alone is
-* off at ss, -40 C, so an NMOS beside it makes a transmission gate.
-XCSW EAOUT ILIM_EN_HB CM VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; Miller cap off EAOUT in RUN, upper half of the swing
-XCSWN EAOUT ILIM_EN_H CM VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; TG at most 12 kOhm (ss, -40 C, VIN 3.0 V), zero with 5 pF above 2.6 MHz
+XCC CMP EF sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF Miller, dominant pole of the limit loop
+XEF VSS EAOUT EF EF sky130_fd_pr__pfet_g5v0d10v5 w=23.3 l=1 ad=6.757 as=6.757 pd=47.18 ps=47.18  ; gm/ID 10 at 20 uA, own well; 1/gm with 5 pF puts the zero near 6 MHz
+XEFS EF PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=36.72 l=1 ad=10.6488 as=10.6488 pd=74.02 ps=74.02  ; gm/ID 12, 20 uA
 XPU EAOUT CMP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=22.06 l=0.5 ad=6.3974 as=6.3974 pd=44.7 ps=44.7  ; gm/ID 10, 40 uA
 
 CVRS VRS VSS 5f  ; wire estimate
