@@ -33,7 +33,8 @@ build/sizing.txt: build/gmid/.done baulo/sizing.py $(wildcard baulo/sizes/*.py)
 # starting guess for the operating points of the analog benches
 nodeset: build/nodeset/analog.sp
 build/nodeset/analog.sp: $(wildcard spice/*.sp) benches/startup_state.sp $(wildcard benches/lib/*.sp) baulo/nodeset.py | venv
-	signoff sim signoff/baulo.toml startup_state --corner tt
+	signoff sim signoff/baulo.toml startup_state --corner tt,ss_cold,ff_hot -j 2
+	python3 -m baulo.nodeset --combine build/nodeset
 
 # sequencer: RTL to kit cells to a SPICE subcircuit
 seq: build/spice/baulo_seq.spice

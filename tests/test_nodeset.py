@@ -17,3 +17,12 @@ def test_value_follows_setting_in_order():
 def test_node_missing_from_one_setting_is_left_out():
     lines = nodeset.nodeset_lines({"v(a)": 1.0, "v(b)": 2.0}, {"v(a)": 1.0}, {"v(a)": 1.0, "v(b)": 2.0})
     assert len(lines) == 1 and lines[0].startswith(".nodeset v(a)=")
+
+
+def test_corners_are_chosen_by_vdd(tmp_path):
+    for corner, value in (("ss_cold", 1), ("tt", 2), ("ff_hot", 3)):
+        (tmp_path / f"{corner}.sp").write_text(f"* header\n.nodeset v(a)={{vset < 2 ? {value} : vset < 3 ? {value} : {value}}}\n")
+    lines = nodeset.combined_lines({corner: nodeset.read_lines(tmp_path / f"{corner}.sp")
+                                    for corner, _ in nodeset.CORNERS})
+    assert lines == [".nodeset v(a)={vdd < 3.5 ? (vset < 2 ? 1 : vset < 3 ? 1 : 1) : "
+                     "vdd < 4.5 ? (vset < 2 ? 2 : vset < 3 ? 2 : 2) : (vset < 2 ? 3 : vset < 3 ? 3 : 3)}"]
