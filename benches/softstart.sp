@@ -75,22 +75,26 @@ if tswitch gt tstop
     echo "error: the input current never reaches 10 mA"
   end
 else
-  * SOFT to RUN: the step that the switch leaves on the amplifier output and on VOUT
+  * SOFT to RUN: the largest excursion that the edge leaves on the amplifier output and on VOUT
   let t0 = tswitch - 200n
   let before = -1
-  let after = -1
+  let high = -1
+  let low = -1
   let vbefore = -1
+  let vhigh = -1
   let vlow = -1
   meas tran before avg v(xdut.eaout) from=$&t0 to=$&tswitch
-  meas tran after max v(xdut.eaout) from=$&tswitch to=$&tstop
+  meas tran high max v(xdut.eaout) from=$&tswitch to=$&tstop
+  meas tran low min v(xdut.eaout) from=$&tswitch to=$&tstop
   meas tran vbefore avg v(vout) from=$&t0 to=$&tswitch
+  meas tran vhigh max v(vout) from=$&tswitch to=$&tstop
   meas tran vlow min v(vout) from=$&tswitch to=$&tstop
-  if (before gt 0) & (after gt 0) & (vbefore gt 0) & (vlow gt 0)
-    let eaout_step_mv = (after - before) * 1000
-    let vout_dip_mv = (vbefore - vlow) * 1000
+  if (before gt 0) & (high gt 0) & (low gt 0) & (vbefore gt 0) & (vhigh gt 0) & (vlow gt 0)
+    let eaout_step_mv = max(high - before, before - low) * 1000
+    let vout_step_mv = max(vhigh - vbefore, vbefore - vlow) * 1000
     echo "vstart_v = $&vstart"
     echo "eaout_step_mv = $&eaout_step_mv"
-    echo "vout_dip_mv = $&vout_dip_mv"
+    echo "vout_step_mv = $&vout_step_mv"
   else
     echo "error: a measure around the SOFT to RUN edge found no value"
   end
