@@ -40,16 +40,28 @@ Amplifier offset from the output resistor
 
 Pass device as one wide instance
    P1 written as one ``w=4000 nf=1000`` device found no model, because the kit
-   bins on total width up to 1010 um. It is four instances of ``w=1000 nf=250``.
-   The current-limit replica (``w=4``) falls in another bin, so its ratio is
-   not exact.
+   bins on total width up to 1010 um. It was four instances of ``w=1000 nf=250``
+   (see below for the 50 it is now). ngspice picks the bin of such an instance
+   by its finger width, so one finger of P1 and the current-limit replica
+   (``w=4``) use the same bin (``phv_model.28``).
 
 Current-limit replica ratio
    With the replica drain held near 1.8 V while P1 sees VIN - VOUT, the ratio
-   was 1470 at VOUT 3.2 V. A PMOS cascode with a VOUT level shift brings it to
-   about 1000 at 3.2 V. It is still 1.65 times off at VOUT 0.1 V, so the limit
-   is 33 mA there against 20 mA, and the input peak during wake-up is 43 mA
-   against the 30 mA stretch row. Not fixed yet.
+   was 1470 at VOUT 3.2 V. A PMOS cascode with a VOUT level shift brought it to
+   about 1000 at 3.2 V, but it could not take the replica drain below one VSG
+   (1.70 V at tt, 1.77 V at ss_cold), and the replica current flowed into an
+   NMOS diode stack near 1 V, so the limit read 33 mA at VOUT 0.1 V and the
+   wake-up input peak was 43.7 mA. The replica drain is now held at VOUT by a
+   servo into ten NMOS sink units, with complementary input pairs so that it
+   works from VOUT 0.1 V to within 0.4 V of VIN. At VOUT 0.1 V the sinks are in
+   triode, where no mirror of them is exact, so the reference current flows
+   into ten identical units held at VOUT by a second servo of the same design,
+   and one unit on each gate compares the two. The replica drain now sits
+   within 2 mV of VOUT, and the limit is 17.6 to 21.5 mA over VOUT 0.1 to 3.2 V,
+   VIN 3.0 to 5.0 V and the three corners. The mirror that feeds the reference
+   servo is cascoded at its diodes' VSD, because its own output resistance
+   moved the reference by 8% (L = 4 um) to 20% (L = 1 um) over VSD 0.4 to
+   4.9 V.
 
 Current-limit mirrors
    A 10:1 mirror with unequal widths gave 2.86 uA instead of 2 uA because the
@@ -59,8 +71,48 @@ Current-limit mirrors
 Current-limit loop stability
    With a shunt capacitor at the comparison node the limit loop had 8 degrees
    at 4.9 MHz. A 5 pF Miller capacitor from the comparison node to the
-   amplifier output, through a PMOS switch that opens in RUN, gives 90 degrees
+   amplifier output, through a PMOS switch that opens in RUN, gave 90 degrees
    at 0.17 MHz at tt.
+
+Miller switch off at ss_cold
+   At ss_cold the limit loop bench read -30 and -38 degrees with the loop gain
+   above 1 up to 33 to 42 MHz, and baulo_analog in soft start rang at 22 MHz
+   (VOUT 0.1 V) and 12 MHz (VOUT 3.2 V). It was real: the PMOS switch of the
+   Miller capacitor had its body on VIN while the amplifier output sat at 1.1
+   to 1.2 V, and measured 27 GOhm there, so the capacitor floated. An NMOS
+   beside it made a transmission gate (at most 12 kOhm at ss, -40 C, VIN
+   3.0 V) and gave 87.0 to 88.3 degrees at ss_cold. The switch has since been
+   replaced by the follower below.
+
+Regulation loop with the limit enabled
+   In SOFT the 5 pF Miller capacitor stayed on the amplifier output while the
+   limit was idle, because its other end, the comparison node, then sits at
+   VIN. The regulation loop had 45.4 and 46.3 degrees at tt (1.8 and 3.3 V,
+   5 mA), and at ss_cold the 3.3 V output burst between 0.1 and 42 mA every 6
+   to 8 us in the soft-start case. The capacitor is now driven from a PMOS
+   follower of the amplifier output (20 uA in SOFT, none in RUN), which hides
+   it from the regulation loop and needs no switch. SOFT now gives 71.3 to
+   93.5 degrees over the 54 points of the phase-margin row, and the limit loop
+   74.1 to 93.0 degrees.
+
+Pass device in four instances
+   P1 was four instances of 250 fingers. The kit's body resistance is fixed
+   per instance, so at VSD 4.9 V, where the model's impact-ionization current
+   is up to four times the channel current, each instance debiased its own
+   well and carried 1.3 to 1.8 times the current of the same fingers in small
+   groups. No replica can follow that, and the limit read 26.8 mA (tt) and
+   30.2 mA (ff_hot) at VIN 5.0 V and VOUT 0.1 V. P1 is now 50 instances of 20
+   fingers, one per well-tap group, which is also how it will be drawn.
+
+Current-limit servo loops
+   Opened at the servo output, the replica-drain servo showed no 0 dB
+   crossing, because its Miller capacitor, from the output to the sense node,
+   closes a second loop through the amplifier that the probe leaves shut.
+   Each servo's sense input is now a port of its own, joined in baulo_analog,
+   and the bench opens the loop there. The reference servo first had one sink
+   unit at 2 uA with the same 1 pF, and its non-dominant pole left 11.5 to
+   32 degrees; it now has ten units at 20 uA, like the replica side, and both
+   servos have 62 to 87 degrees.
 
 Level shifter during a VIN ramp with VCCD absent
    With VIN ramping in 10 us and VCCD at 0, OUT follows VIN to 0.38 V (tt) and
@@ -87,12 +139,6 @@ Sequencer out of reset with VCCD rising last (open)
    edge, and one edge later BIAS_EN and AMP_EN are high with ILIM_EN low. The
    sequencer alone, with a clean VCCD_OK edge at the same time, stays clear, so
    the next step is to probe VCCD_OK and VIN_OK as the monitor makes them.
-
-Current-limit loop at ss_cold (open)
-   The limit loop bench reads -30 and -38 degrees at ss_cold with the loop gain
-   above 1 up to 33 to 42 MHz. Whether this is a real instability or an
-   artefact of injecting at the replica gate is not resolved. At ff_hot the
-   bench's operating point at VOUT 0.1 V lands with P1 at 158 mA.
 
 Simulation
 ----------
@@ -139,6 +185,16 @@ Power-down with the amplifier output at 0 V
    (about 1 kOhm) cannot empty the 1 uF in the 100 us run, so the VOUT check
    failed. VOUT now starts at 0 V too, which keeps the case about the supply
    current.
+
+Starting guess in SOFT
+   With the current limit enabled, the phase-margin operating points at
+   ss_cold did not solve from the guess made in RUN at tt, nor from none. The
+   start-up transient of ``make build`` now also runs in SOFT and at each
+   corner, and ``build/nodeset/analog_soft.sp`` picks the corner's values by
+   ``vdd``; the SOFT bench solves at all 54 points with it. The RUN guess is
+   still made at tt alone: taken from each corner it solved the six ss_cold
+   phase-margin points that fail today, but lost a supply-rejection point at
+   ff_hot, -40 C, and the accuracy samples were not run with it.
 
 Control language
    In ngspice's control language ``<`` and ``>`` redirect output, so
