@@ -77,3 +77,28 @@ Cases
        edge at the same time, stays clear at 10 ns and 100 ns steps, so the
        cause lies in how the monitor's VCCD_OK and VIN_OK reach the registers.
        Open, and listed in ``signoff/pending``.
+   * - Soft start at the current limit, ss_cold, output precharged to 0.1 V
+       and 3.2 V, 3.3 V setting, 1 ns maximum step
+     - ``make softstart``
+     - No ringing. The input current reaches the limit 3.0 us after AMP_EN
+       and, over the fifth microsecond after it first reaches 10 mA, averages
+       18.4 mA with 0.10 mA peak to peak (0.1 V) and 17.0 mA with 0.26 mA
+       (3.2 V). With the first limit circuit the same runs rang at 22 MHz and
+       12 MHz.
+   * - SOFT to RUN edge, output regulated at 3.3 V, ss_cold and ff_hot
+     - ``make softstart`` (second command)
+     - The amplifier output moves by at most 26.7 mV (ss_cold) and 87.4 mV
+       (ff_hot) and settles within 0.5 us; VOUT moves by 0.14 mV and 0.40 mV.
+       With the transmission-gate switch the ff_hot run gave 23 mV and
+       0.04 mV, and the ss_cold one burst between 0.1 and 42 mA before the
+       edge (see the design notes).
+   * - Crossings: ss, -40 C, VIN 3.0 V, low R and C; ff, 125 C, VIN 3.0 V,
+       high R and C (3.6 V at the 3.3 V setting)
+     - ``signoff sim build/crossing.toml ilim_loop ilim_servo amp`` with a
+       scratch configuration that adds the two corners to
+       ``signoff/baulo.toml``
+     - Current limit 23.5 to 24.4 mA (ss) and 15.3 to 15.9 mA (ff), the
+       latter under 16.5 mA; limit loop 89.6 to 92.4 and 83.9 to 91.9 degrees;
+       servos 79.3 to 85.4 and 74.5 to 85.5 degrees. Amplifier and follower:
+       A_ea 38.3 and 39.4 dB, output pole 3.95 and 2.16 MHz, k 0.937 and
+       0.952, systematic offset -1.07 and -0.55 mV.

@@ -82,7 +82,7 @@ filter has charged; EN low does not restart that wait.
 | `make wakeup` | The main job: the whole macro with its sequencer as transistors waking up at tt (`CORNER=ss_cold` for another corner), and `doc/wakeup_tt.png` of VIN, VOUT, EN and PGOOD. About 30 minutes. |
 | `make check` | The test command: the Python tests, then `signoff run` on every configuration in `signoff/`, then the list of open items in `signoff/pending`. |
 | `make build` | Everything from source: gm/ID tables, sizes, the synthesised sequencer as a SPICE subcircuit and the operating-point starting guess. |
-| `make cases` | The review cases kept out of CI (headroom, 315 Ohm source, EN high through a VIN ramp, VCCD rising last, VIN dip, slow VIN ramp with VCCD absent). Their results are in `doc/runs.rst`. |
+| `make cases` | The review cases kept out of CI (headroom, 315 Ohm source, EN high through a VIN ramp, VCCD rising last, VIN dip, slow VIN ramp with VCCD absent, soft start at the current limit). Their results are in `doc/runs.rst`. |
 
 CI runs `.ci/run`, which makes a virtual environment from `requirements.txt`,
 runs `make build` and then `make check`.
