@@ -112,7 +112,7 @@ Current-limit servo loops
    and the bench opens the loop there. The reference servo first had one sink
    unit at 2 uA with the same 1 pF, and its non-dominant pole left 11.5 to
    32 degrees; it now has ten units at 20 uA, like the replica side, and both
-   servos have 62 to 87 degrees.
+   servos have 66 to 87 degrees.
 
 Level shifter during a VIN ramp with VCCD absent
    With VIN ramping in 10 us and VCCD at 0, OUT follows VIN to 0.38 V (tt) and

@@ -88,7 +88,8 @@ Cases
    * - SOFT to RUN edge, output regulated at 3.3 V, ss_cold and ff_hot
      - ``make softstart`` (second command)
      - The amplifier output moves by at most 26.7 mV (ss_cold) and 87.4 mV
-       (ff_hot) and settles within 0.5 us; VOUT moves by 0.14 mV and 0.40 mV.
+       (ff_hot) and is back within 4 mV 0.5 us later; VOUT moves by 0.14 mV
+       and 0.40 mV.
        With the transmission-gate switch the ff_hot run gave 23 mV and
        0.04 mV, and the ss_cold one burst between 0.1 and 42 mA before the
        edge (see the design notes).
