@@ -68,7 +68,7 @@ XPRM19 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313
 XPC DM PC PX VIN sky130_fd_pr__pfet_g5v0d10v5 w=23.3 l=1 ad=6.757 as=6.757 pd=47.18 ps=47.18  ; gm/ID 10, cascode, L 1 for little impact ionization
 XPCD1A PC1 PC1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; one unit, sets the mirror's VSD
 XPCD1B PC1 PC1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; one unit, sets the mirror's VSD
-XPCD2 PC PC PC1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; as XPC
+XPCD2 PC PC PC1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10 at 2 uA, the density of XPC
 XPCS PC NBI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; gm/ID 12, 2 uA
 
 * replica, its drain held at VOUT by the servo
@@ -83,7 +83,7 @@ XSV6 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 p
 XSV7 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
 XSV8 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
 XSV9 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XCV SG RD sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF Miller, servo crossover near 3 MHz
+XCV SG RD sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF Miller, servo crossover 1 to 8 MHz
 
 * reference sink, its drain held at VOUT by a second servo of the same design,
 * so that it carries the reference at the replica's VDS
