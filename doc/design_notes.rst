@@ -186,15 +186,17 @@ Power-down with the amplifier output at 0 V
    failed. VOUT now starts at 0 V too, which keeps the case about the supply
    current.
 
-Starting guess in SOFT
+Starting guess in SOFT and at ss_cold
    With the current limit enabled, the phase-margin operating points at
-   ss_cold did not solve from the guess made in RUN at tt, nor from none. The
-   start-up transient of ``make build`` now also runs in SOFT and at each
-   corner, and ``build/nodeset/analog_soft.sp`` picks the corner's values by
-   ``vdd``; the SOFT bench solves at all 54 points with it. The RUN guess is
-   still made at tt alone: taken from each corner it solved the six ss_cold
-   phase-margin points that fail today, but lost a supply-rejection point at
-   ff_hot, -40 C, and the accuracy samples were not run with it.
+   ss_cold did not solve from the guess made in RUN at tt, nor from none, and
+   with P1 in 50 instances the headroom case at ss_cold, 1.8 V no longer solved
+   from it either. The start-up transient of ``make build`` now runs in RUN
+   and in SOFT at each corner, and the guess is picked by ``vdd``: in SOFT the
+   corner's own, in RUN the ss_cold one below 3.5 V and the tt one above. A
+   RUN guess from ff_hot's own start-up lost a supply-rejection point at
+   ff_hot, -40 C, which the tt guess solves. With this all 54 phase-margin
+   points solve in RUN (six ss_cold ones did not before) and in SOFT, and all
+   27 supply-rejection points.
 
 Control language
    In ngspice's control language ``<`` and ``>`` redirect output, so
