@@ -39,18 +39,22 @@ figures for the rows met (verdict SIGNOFF OPEN).
 |---|---|---|---|---|
 | Output error, 2.5 V, 0 and 5 mA, 20 samples | within 3% | -0.71 to +0.96% over 360 runs | signoff sim accuracy | met |
 | Dropout, 5 mA, 3.3 V | 300 mV | 11.3 to 18.3 mV | signoff sim dropout | met |
-| Supply rejection at 50 kHz, 5 mA | 26 dB | 49.9 to 60.8 dB | CI signoff run | one ss_cold operating point unsolved |
+| Supply rejection at 50 kHz, 5 mA | 26 dB | 49.4 to 60.8 dB | signoff sim psrr | met |
 | Wake-up to 2%, 5 mA, 3.3 V | 400 us | 222 us at tt | make wakeup | fails at ss_cold and ff_hot |
 | Output error after PGOOD (function_typical) | 3% | 0.105% at tt | make wakeup | met |
 | VIN with 5 mA into the limiter | 5.5 V | 5.167 to 5.189 V | signoff run | met |
-| Quiescent current, tt, no load | 130 uA | 81.8 to 85.9 uA | signoff run | met |
-| Power-down current, 125 C, 5.0 V | 5 uA | 1.48 to 2.68 uA | signoff run | met |
+| Quiescent current, tt, no load | 130 uA | 81.9 to 86.0 uA | signoff sim quiescent | met |
+| Power-down current, 125 C, 5.0 V | 5 uA | 1.48 to 2.69 uA | signoff sim powerdown | met |
 | Input current peak in wake-up (stretch) | 30 mA | 43.7 mA at tt | make wakeup | missed |
 | Line regulation (stretch) | 0.5% | 0.084 to 0.130% | signoff sim linereg | met |
-| Phase margin, 0 to 5 mA, 10 to 100 mOhm | 45 deg | 71.5 to 93.8 deg | CI signoff run | eight ss_cold operating points unsolved |
+| Phase margin, 0 to 5 mA, 10 to 100 mOhm | 45 deg | 69.1 to 90.8 deg | signoff sim stability | met |
 | Limiter loop phase margin | 45 deg | 70.7 to 98.2 deg | signoff run | met |
 | Bias start-up to 10% | 20 us | 0.85 to 2.30 us | signoff run | met |
 | Model agreement, sequencer bench and flow | | | | not built yet |
+
+P1 has since been split into 50 instances and the current limit redrawn; the
+rows above marked signoff sim psrr, quiescent, powerdown and stability were
+rerun after that, and the others have not been.
 
 The open items, with what was seen, are in `signoff/pending`; the design
 failures met so far are in `doc/design_notes.rst`.
