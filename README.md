@@ -52,9 +52,10 @@ figures for the rows met (verdict SIGNOFF OPEN).
 | Bias start-up to 10% | 20 us | 0.85 to 2.30 us | signoff run | met |
 | Model agreement, sequencer bench and flow | | | | not built yet |
 
-P1 has since been split into 50 instances and the current limit redrawn; the
-rows above marked signoff sim psrr, quiescent, powerdown and stability were
-rerun after that, and the others have not been.
+P1 has since been split into 50 instances and the current limit redrawn. The
+supply-rejection, dropout, quiescent, power-down, line-regulation and
+phase-margin rows were rerun after that (signoff sim, same figures where the
+table still gives the old ones), and the others have not been.
 
 The open items, with what was seen, are in `signoff/pending`; the design
 failures met so far are in `doc/design_notes.rst`.
