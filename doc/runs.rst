@@ -84,7 +84,9 @@ Cases
        and, over the fifth microsecond after it first reaches 10 mA, averages
        18.4 mA with 0.10 mA peak to peak (0.1 V) and 17.0 mA with 0.26 mA
        (3.2 V). With the first limit circuit the same runs rang at 22 MHz and
-       12 MHz.
+       12 MHz. At tt and ff_hot (the same command with ``--corner``) the
+       averages are 19.9 and 21.8 mA (0.1 V) and 18.6 and 20.0 mA (3.2 V),
+       with at most 0.39 mA peak to peak.
    * - SOFT to RUN edge, output regulated at 3.3 V, ss_cold and ff_hot
      - ``make softstart`` (second command)
      - The amplifier output moves by at most 26.7 mV (ss_cold) and 87.4 mV
