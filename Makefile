@@ -42,7 +42,7 @@ layout-png: build/layout/baulo_core.gds
 nodeset: build/nodeset/analog.sp
 build/nodeset/analog.sp: $(wildcard spice/*.sp) build/layout/baulo_core.gds benches/startup_state.sp $(wildcard benches/lib/*.sp) baulo/nodeset.py | venv
 	signoff sim signoff/baulo.toml startup_state --corner tt,ss_cold,ff_hot
-	python3 -m baulo.nodeset merge build/nodeset $@ --schematic build/nodeset/analog_schematic.sp
+	python3 -m baulo.nodeset --combine build/nodeset
 
 # sequencer: RTL to kit cells to a SPICE subcircuit
 seq: build/spice/baulo_seq.spice
@@ -77,8 +77,8 @@ clean:
 	rm -rf build
 
 # cases run outside CI, whose results are recorded in doc/runs.rst
-.PHONY: cases headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip powerdown-slow
-cases: headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip powerdown-slow
+.PHONY: cases headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip powerdown-slow softstart
+cases: headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip powerdown-slow softstart
 
 headroom: build
 	signoff sim signoff/baulo.toml headroom --corner ss_cold --at vset=1.8,2.5 --schematic
@@ -97,3 +97,7 @@ wakeup-dip: build
 
 powerdown-slow: build
 	signoff sim signoff/baulo.toml powerdown_novccd --corner tt --at tramp=10m --out build/signoff/case_powerdown_slow
+
+softstart: build
+	signoff sim signoff/baulo.toml softstart --corner ss_cold --at vstart=0.1,3.2 -j 2 --out build/signoff/case_softstart
+	signoff sim signoff/baulo.toml softstart --corner ss_cold,ff_hot --at vstart=3.3 --at tswitch=25u -j 2 --out build/signoff/case_softstart_run

@@ -4,7 +4,6 @@ import argparse
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from baulo import rawdata
@@ -14,8 +13,9 @@ PREFIX = "xrig.xdut."
 # drawn blocks, simulated from their extraction, whose inner nodes are x1_n for the schematic's x1.n
 DRAWN = ("xcore",)
 EXTRACTED_NODE = re.compile(r"^(v\(" + re.escape(PREFIX) + r"(?:" + "|".join(DRAWN) + r")\.)(x[a-z0-9]+)_(\w+\))$")
+
+
 SETTINGS = ("1.8", "2.5", "3.3")
-LIMITS = Path("signoff/baulo.limits.toml")
 
 
 def final_values(raw):
@@ -27,15 +27,40 @@ def final_values(raw):
     return {name.lower(): vectors[name][-1] for name in names}
 
 
-def setting_choice(low, middle, high):
-    """Expression that picks one of three values by the deck's vset parameter."""
-    return f"vset < 2 ? {low:.6g} : vset < 3 ? {middle:.6g} : {high:.6g}"
-
-
 def nodeset_lines(low, middle, high):
     """One line a node, its value chosen by the deck's vset parameter."""
     nodes = sorted(set(low) & set(middle) & set(high))
-    return [f".nodeset {node}={{{setting_choice(low[node], middle[node], high[node])}}}" for node in nodes]
+    return [f".nodeset {node}={{vset < 2 ? {low[node]:.6g} : vset < 3 ? {middle[node]:.6g} : {high[node]:.6g}}}"
+            for node in nodes]
+
+
+# corners by their VIN, lowest first, each with the vdd below which its guess is taken. RUN takes
+# the tt guess above 3.5 V: from ff_hot's own start-up one supply-rejection point at -40 C failed.
+CORNERS = (("ss_cold", 3.5), ("tt", 4.5), ("ff_hot", None))
+RUN_CORNERS = (("ss_cold", 3.5), ("tt", None))
+LINE = re.compile(r"^\.nodeset (\S+)=\{(.*)\}$")
+
+
+def read_lines(path):
+    """Node and expression of each line of a file that nodeset_lines wrote."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = LINE.match(line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    return found
+
+
+def combined_lines(by_corner, corners=CORNERS):
+    """One line a node, its expression chosen by the deck's vdd among the corners' own."""
+    nodes = sorted(set.intersection(*(set(by_corner[corner]) for corner, _ in corners)))
+    result = []
+    for node in nodes:
+        expression = f"({by_corner[corners[-1][0]][node]})"
+        for corner, below in reversed(corners[:-1]):
+            expression = f"vdd < {below:g} ? ({by_corner[corner][node]}) : {expression}"
+        result.append(f".nodeset {node}={{{expression}}}")
+    return result
 
 
 def schematic_names(values):
@@ -53,101 +78,45 @@ def schematic_names(values):
     return renamed
 
 
-def corner_lines(corners):
-    """One line a node, chosen first by the corner's logic supply and then by vset.
-
-    corners maps each corner's vccd to its (low, middle, high) node values. The
-    corners' vccd values are distinct and no bench overrides vccd, so it names the
-    corner inside a deck, where the corner's name is not visible.
-    """
-    if not corners:
-        raise rawdata.MeasurementError("no corner to make a starting guess from")
-    if len(corners) == 1:
-        return nodeset_lines(*next(iter(corners.values())))
-    ordered = sorted(corners.items())
-    nodes = sorted(set.intersection(*(set(values) for _, states in ordered for values in states)))
-    lines = []
-    for node in nodes:
-        choices = [f"({setting_choice(*(values[node] for values in states))})" for _, states in ordered]
-        expression = choices[-1]
-        for (vccd, _), (next_vccd, _), choice in reversed(list(zip(ordered, ordered[1:], choices))):
-            expression = f"vccd < {(vccd + next_vccd) / 2:.4g} ? {choice} : {expression}"
-        lines.append(f".nodeset {node}={{{expression}}}")
-    return lines
-
-
-def corner_vccd(limits=LIMITS):
-    corners = tomllib.loads(Path(limits).read_text())["corner"]
-    return {corner["name"]: float(corner["params"]["vccd"]) for corner in corners}
-
-
-def write_corner(output):
-    """Post step of the start-up bench: this corner's end states, one file a corner."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise rawdata.MeasurementError("SIGNOFF_CORNER is not set")
-    states = [final_values(folder / f"startup_{setting}.raw") for setting in SETTINGS]
-    nodes = sorted(set.intersection(*(set(state) for state in states)))
-    path = Path(output) / f"{corner}.txt"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(node + "".join(f" {state[node]:.6g}" for state in states) + "\n" for node in nodes))
-    print(f"nodes = {len(nodes)}")
-
-
-def read_corner(path):
-    states = ({}, {}, {})
-    for line in Path(path).read_text().splitlines():
-        node, *values = line.split()
-        if len(values) != len(SETTINGS):
-            raise rawdata.MeasurementError(f"{path}: cannot read '{line}'")
-        for state, value in zip(states, values):
-            state[node] = float(value)
-    if not states[0]:
-        raise rawdata.MeasurementError(f"{path}: no node")
-    return states
-
-
-def merge(folder, output, limits=LIMITS, schematic=None):
-    """Every corner's end states into one nodeset file, and optionally under the schematic's names."""
-    vccd = corner_vccd(limits)
-    corners = {}
-    for name, supply in vccd.items():
-        path = Path(folder) / f"{name}.txt"
-        if not path.is_file():
-            raise rawdata.MeasurementError(f"{path}: no start-up state for corner {name}")
-        corners[supply] = read_corner(path)
-    if len(set(vccd.values())) != len(vccd):
-        raise rawdata.MeasurementError("two corners share a vccd value, so a deck cannot tell them apart")
-    header = (f"* Generated by baulo/nodeset.py from benches/startup_state.sp at corners "
-              f"{', '.join(vccd)}, do not edit\n")
-    outputs = [(output, corners)]
-    if schematic:
-        outputs.append((schematic, {supply: tuple(schematic_names(values) for values in states)
-                                    for supply, states in corners.items()}))
-    for path, guess in outputs:
-        lines = corner_lines(guess)
-        Path(path).write_text(header + "\n".join(lines) + "\n")
-        print(f"nodeset: {len(lines)} nodes at {len(guess)} corners into {path}")
+def combine(folder):
+    folder = Path(folder)
+    for name, suffix, corners in (("analog.sp", "", RUN_CORNERS), ("analog_soft.sp", "_soft", CORNERS)):
+        try:
+            by_corner = {corner: read_lines(folder / f"{corner}{suffix}.sp") for corner, _ in corners}
+        except FileNotFoundError as error:
+            sys.exit(f"nodeset: {error}")
+        outputs = [(name, by_corner)]
+        if not suffix:
+            outputs.append(("analog_schematic.sp", {corner: schematic_names(lines) for corner, lines in by_corner.items()}))
+        header = "* Generated by baulo/nodeset.py from benches/startup_state.sp at the corners, do not edit\n"
+        for target, guess in outputs:
+            lines = combined_lines(guess, corners)
+            (folder / target).write_text(header + "\n".join(lines) + "\n")
+            print(f"{target}: {len(lines)} nodes")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    sub = parser.add_subparsers(dest="step", required=True)
-    corner = sub.add_parser("corner", help="write this corner's end states (a bench's post step)")
-    corner.add_argument("folder")
-    joined = sub.add_parser("merge", help="join every corner's end states into one nodeset file")
-    joined.add_argument("folder")
-    joined.add_argument("output")
-    joined.add_argument("--schematic", help="a second file under the schematic's node names")
+    parser.add_argument("output", help="file for the RUN guess at this corner; the SOFT guess goes beside it")
+    parser.add_argument("--combine", action="store_true", help="join the corners' files in the folder OUTPUT")
     args = parser.parse_args(argv)
-    try:
-        if args.step == "corner":
-            write_corner(args.folder)
-        else:
-            merge(args.folder, args.output, schematic=args.schematic)
-    except (rawdata.MeasurementError, KeyError, OSError) as error:
-        sys.exit(f"nodeset: {error}")
+    if args.combine:
+        combine(args.output)
+        return
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    header = f"* Generated by baulo/nodeset.py from benches/startup_state.sp at {os.environ.get('SIGNOFF_CORNER', '?')}, do not edit\n"
+
+    # RUN into the file named, SOFT (current limit enabled) beside it
+    for prefix, target in (("startup", output), ("startup_soft", output.with_name(f"{output.stem}_soft{output.suffix}"))):
+        try:
+            lines = nodeset_lines(*(final_values(folder / f"{prefix}_{setting}.raw") for setting in SETTINGS))
+        except rawdata.MeasurementError as error:
+            sys.exit(f"nodeset: {error}")
+        target.write_text(header + "\n".join(lines) + "\n")
+        print(f"{prefix}_nodes = {len(lines)}")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,10 @@ Baulo dropout at 5 mA, 3.3 V setting
 .param vset=3.3
 .param startup=1
 .param vpin_dc=5.08
-Xrig vin vout vout baulo_rig vset={vset} vpin={vpin_dc} iload=5m ripple=0 tramp={startup*200u}
+* The supply ramps from 0.6 V, below every threshold of the 5 V devices, and not
+* from 0 V: within a few hundred mV of 0 V the extracted core's subthreshold nodes
+* took ngspice to sub-ns steps at ff_hot (9,400 points in the first 20 us).
+Xrig vin vout vout baulo_rig vset={vset} vpin={vpin_dc} iload=5m ripple=0 tramp={startup*200u} vstart=0.6
 + tfallstart=2.5m tfall={startup*4m} vfall=2.4 vccd={vccd} vref={vref}
 
 .control
