@@ -4,14 +4,14 @@ Baulo analog top started from a low supply, for the operating-point starting gue
 .include benches/lib/rig.sp
 .include spice/baulo_analog.sp
 
-* supply ramped from 0.6 V, so the first solution is trivial and the rest is a
+* The supply ramps from 0.6 V, so the first solution is trivial and the rest is a
 * start-up transient that ends in regulation at 5 mA, once for each setting in
-* RUN and once in SOFT (current limit enabled)
+* RUN and once in SOFT (current limit enabled). It starts below every threshold
+* of the 5 V devices but not at 0 V: within a few hundred mV of 0 V the extracted
+* core's subthreshold nodes took ngspice to sub-ns steps at ff_hot (9,400 points
+* in the first 20 us).
 .param vset=1.8 ilim=0
 .param vcorner={vdd}
-* The supply ramps from 0.6 V, below every threshold of the 5 V devices, and not
-* from 0 V: within a few hundred mV of 0 V the extracted core's subthreshold nodes
-* took ngspice to sub-ns steps at ff_hot (9,400 points in the first 20 us).
 Xrig vin vout vout baulo_rig vset={vset} vpin={vset > 3 ? max(vcorner, 3.6) : vcorner} iload=5m ripple=0 tramp=200u vstart=0.6
 + ilim={ilim} vccd={vccd} vref={vref}
 
