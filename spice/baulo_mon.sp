@@ -90,16 +90,30 @@ XGNS GNS BIAS_EN_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 
 XGPU GN2 BIAS_EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pull-up while disabled
 XIP3 VOUT_OK_H GN2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; logic
 XIN3 VOUT_OK_H GN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; logic
-XIP4 VOUT_OK_B VOUT_OK_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; logic
-XIN4 VOUT_OK_B VOUT_OK_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; logic
 
 * down-shifters to VCCD
-XLP1 VIN_OK VIN_OK_B VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; VCCD inverter
-XLN1 VIN_OK VIN_OK_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; VCCD inverter
-XLP2 VOUT_OK VOUT_OK_B VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; VCCD inverter
-XLN2 VOUT_OK VOUT_OK_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; VCCD inverter
-XLP3 VCCD_OK VOK_B VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; VCCD inverter
-XLN3 VCCD_OK VOK_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; VCCD inverter
+* Each flag is two VCCD inverters from the true VIN-side node. With VIN absent
+* or below about 0.8 V every VIN-side node sits near 0 V, so the first inverter
+* reads it as low and the flag stays low; an odd count would read it as high and
+* release the sequencer with no VIN. The first stage's gate swings to VIN, so it
+* is a 5 V device; its PMOS is off whenever the input is at VIN above VCCD.
+XLP1 VIN_OK_N VIN_OK_H VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; minimum L, 1.6 V gate drive at ss cold
+XLN1 VIN_OK_N VIN_OK_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; minimum L, same as XLP1
+XLP4 VIN_OK VIN_OK_N VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; minimum L, drives a few logic gates
+XLN4 VIN_OK VIN_OK_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; minimum L, drives a few logic gates
+XLP2 VOUT_OK_N VOUT_OK_H VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as XLP1
+XLN2 VOUT_OK_N VOUT_OK_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as XLN1
+XLP5 VOUT_OK VOUT_OK_N VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as XLP4
+XLN5 VOUT_OK VOUT_OK_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as XLN4
+
+* VCCD_OK is taken with VIN_OK_H, because the VCCD comparator runs from VIN and
+* reads VCCD as present well below the UVLO threshold
+XLP3 VCCD_OK_N VOK VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as XLP1
+XLP7 VCCD_OK_N VIN_OK_H VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as XLP1
+XLN3 VCCD_OK_N VOK NS3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair, each gate at VIN levels
+XLN7 NS3 VIN_OK_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair, each gate at VIN levels
+XLP6 VCCD_OK VCCD_OK_N VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as XLP4
+XLN6 VCCD_OK VCCD_OK_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as XLN4
 
 CUIN UIN VSS 5f  ; wire estimate
 CUO1 UO1 VSS 5f  ; wire estimate
