@@ -35,15 +35,28 @@ nodeset: build/nodeset/analog.sp
 build/nodeset/analog.sp: $(wildcard spice/*.sp) benches/startup_state.sp $(wildcard benches/lib/*.sp) baulo/nodeset.py | venv
 	signoff sim signoff/baulo.toml startup_state --corner tt
 
-# sequencer: RTL to kit cells to a SPICE subcircuit
-seq: build/spice/baulo_seq.spice
+# sequencer: RTL to kit cells, then its two simulation views
+# The transistor view takes every cell from signoff extract (junction areas and
+# wire capacitance); the d_cosim view is the same netlist in Icarus with the kit's
+# Verilog models, whose flops have a 1 ns clock-to-Q so that no shift stage races.
+seq: build/spice/baulo_seq.spice build/seq/baulo_seq_cosim.vvp
 SEQ_PORTS := VCCD VSS CLK EN VIN_OK VOUT_OK VCCD_OK SEL0 SEL1 BIAS_EN AMP_EN ILIM_EN TAP0 TAP1 TAP2 PGOOD
+SEQ_OUTPUT_CELL := sky130_fd_sc_hd__buf_2
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+EXTRACT_JOBS ?= 2
 build/seq/baulo_seq.v: $(wildcard rtl/*.sv) rtl/baulo_seq.tcl
 	mkdir -p build/seq
 	yosys -q -l build/seq/baulo_seq.log -c rtl/baulo_seq.tcl -- $@
-build/spice/baulo_seq.spice: build/seq/baulo_seq.v baulo/seqspice.py
+build/extracted/.done: build/seq/baulo_seq.v
+	signoff extract signoff/baulo.toml -j $(EXTRACT_JOBS) --out build/signoff/extract \
+		$$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $< | sort -u) $(SEQ_OUTPUT_CELL)
+	touch $@
+build/spice/baulo_seq.spice: build/seq/baulo_seq.v build/extracted/.done baulo/seqspice.py
 	mkdir -p build/spice
-	python3 baulo/seqspice.py $< $@ --ports "$(SEQ_PORTS)"
+	python3 baulo/seqspice.py $< $@ --cells build/extracted --ports "$(SEQ_PORTS)"
+build/seq/baulo_seq_cosim.vvp: build/seq/baulo_seq.v rtl/baulo_seq_cosim.v
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#1' -s baulo_seq_cosim -o $@ \
+		rtl/baulo_seq_cosim.v $< $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 # tests, then every sign-off configuration
 check: test signoff
