@@ -81,8 +81,8 @@ clean:
 	rm -rf build
 
 # cases run outside CI, whose results are recorded in doc/runs.rst
-.PHONY: cases headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip powerdown-slow
-cases: headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip powerdown-slow
+.PHONY: cases headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip wakeup-vin-late wakeup-vin-drop powerdown-slow
+cases: headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip wakeup-vin-late wakeup-vin-drop powerdown-slow
 
 headroom: build
 	signoff sim signoff/baulo.toml headroom --corner ss_cold --at vset=1.8,2.5
@@ -98,6 +98,12 @@ wakeup-vccd: build
 
 wakeup-dip: build
 	signoff sim signoff/baulo.toml wakeup_dip --corner ss_cold
+
+wakeup-vin-late: build
+	signoff sim signoff/baulo.toml wakeup_vinlate --corner $(CORNER) --out build/signoff/case_wakeup_vinlate
+
+wakeup-vin-drop: build
+	signoff sim signoff/baulo.toml wakeup_dip --corner $(CORNER) --at ddip=1.5m --out build/signoff/case_wakeup_vin_drop
 
 powerdown-slow: build
 	signoff sim signoff/baulo.toml powerdown_novccd --corner tt --at tramp=10m --out build/signoff/case_powerdown_slow

@@ -13,7 +13,10 @@ Baulo VIN dip in GOOD: the source collapses for 250 us, 3.3 V setting, 5 mA
 
 * the pin sags to about 2 V, well below the UVLO falling threshold, then recovers;
 * PGOOD must fall, and the next wake-up must pass through the bias start and SOFT
-Xsource pin 0 baulo_source vpin={max(vcorner, 3.6)} iload=5m tdip=850u ddip=250u
+* a longer ddip takes the pin to 0 V (make wakeup-vin-drop)
+.param ddip=250u
+.csparam tstop={850e-6 + ddip + 1.3e-3}
+Xsource pin 0 baulo_source vpin={max(vcorner, 3.6)} iload=5m tdip=850u ddip={ddip}
 Viin pin vin 0
 Xrig vin vout vccd en pgood baulo_ldo_rig vset=3.3 vref={vref} vlogic={vccd}
 
@@ -23,7 +26,7 @@ Ren en_source en 1k
 
 .control
 save v(en) v(vout) v(pgood) v(vin) i(viin) v(xrig.xdut.vccd_ok) v(xrig.xdut.xsequencer.unknown)
-tran 0.1u 2.4m 0 200n
+tran 0.1u $&tstop 0 200n
 
 * every sequencer output must be known from the first rise of VCCD_OK on
 let half = vlogic/2

@@ -1,5 +1,5 @@
 * rectifier and step-down stage as seen from the VIN pin
-.subckt baulo_source VIN VSS vpin=4.0 rsrc=75 iload=5m ripple=50m acmag=0 tramp=0 tfall=0 vfall=0 tfallstart=100u tdip=0 ddip=250u
+.subckt baulo_source VIN VSS vpin=4.0 rsrc=75 iload=5m ripple=50m acmag=0 tramp=0 tfall=0 vfall=0 tfallstart=100u tdip=0 ddip=250u tdelay=0
 
 * ripple amplitude at the source that leaves ripple peak-to-peak at the pin
 .param xfilter = {1/(2*3.14159265*50k*4.7u)}
@@ -10,8 +10,9 @@
 * source raised by the load's drop, so the pin sits at vpin in regulation
 Vstep step VSS DC {vpin + rsrc*iload} AC {acmag} SIN({vpin + rsrc*iload} {amplitude} 50k)
 
-* optional start from 0 V, rising linearly over tramp
-Vramp ramped step PWL(0 {(tramp > 0 ? 1 : 0)*(0 - vpin - rsrc*iload)} {max(tramp, 1n)} 0)
+* optional start from 0 V, held for tdelay, then rising linearly over tramp
+Vramp ramped step PWL(0 {(tramp > 0 ? 1 : 0)*(0 - vpin - rsrc*iload)} {tdelay + 1n} {(tramp > 0 ? 1 : 0)*(0 - vpin - rsrc*iload)}
++ {tdelay + max(tramp, 2n)} 0)
 
 * optional slow fall by vfall over tfall, from tfallstart, for quasi-static sweeps
 Vfall falling ramped PWL(0 0 {tfallstart} 0 {tfallstart + max(tfall, 1n)} {(tfall > 0 ? 1 : 0)*(0 - vfall)})
