@@ -68,25 +68,49 @@ Level shifter during a VIN ramp with VCCD absent
    below every downstream threshold and is not fixed. The R4 row holds the
    highest enable to 0.5 V (0.44 V at tt, -40 C).
 
-Wake-up at ss_cold and ff_hot (open)
-   The whole-macro wake-up meets its rows at tt only. At ss_cold nothing
-   happens after EN: no supply current flows and VOUT stays at 0 V for the
-   450 us of the run, so the sequencer never leaves IDLE. At ff_hot soft start
-   charges VOUT to 3.09 V at about 18 mA, then at about 700 us P1 turns off and
-   VOUT decays through the load. Neither run saved the internal nodes, and the
-   causes are not found yet. Both are listed in ``signoff/pending``. A lead for
-   ss_cold: the sequencer alone (the 4-cycle settle build), at ss, -40 C and
-   VCCD 1.6 V, sets all four registered outputs at once when EN releases the
-   asynchronous clear while CLK is high, at 10 ns and at 100 ns steps. The same
-   check at tt (-40 C, 1.6 V) and at ss (27 C, 1.8 V) stays clear.
+Sequencer registers flipping as kit transistors
+   The whole-macro transients first simulated the sequencer as the kit's hd
+   cell netlists, which carry no junction areas and no wire capacitance. Their
+   latch nodes then hold almost no charge, and at time steps of nanoseconds
+   ngspice solves a switching latch in one step and can land in either state.
+   At ss, -40 C and VCCD 1.6 V every dfrtp's master node fell in one 2 ns step
+   when EN released the clear with CLK high, so the sequencer never left IDLE
+   at ss_cold. At tt the settle counter read 246 straight after reset, at
+   ff_hot BIAS_EN, AMP_EN and ILIM_EN all dropped at the SOFT to RUN edge, and
+   with VCCD rising last the registers ran into RUN without the settle count
+   (749 mA input peak). The netlist itself was right: in Icarus with the kit's
+   Verilog models it gave the RTL's sequence. The whole-macro benches now run
+   the synthesised netlist in Icarus through d_cosim, with the kit's hd buffer
+   as extracted transistors on each output, and fail if any sequencer output
+   is unknown after VCCD_OK rises. The transistor view takes every cell from
+   ``signoff extract`` and runs at reltol 1e-4 and trtol 1 in its own bench,
+   ``seq_transistor``, which compares it with the same netlist in Icarus once a
+   clock cycle. With both, the wake-up meets its row at every corner (225 us at
+   tt, 236 us at ss_cold, 191 us at ff_hot), and the ff_hot run no longer loses
+   P1 at 700 us.
 
-Sequencer out of reset with VCCD rising last (open)
-   With VIN present and EN tied to VCCD, VCCD rising over 10 us gives a 749 mA
-   input peak at tt. The registers are held clear while VCCD ramps, but about
-   0.6 us after VCCD_OK releases (VCCD near 1.5 V) ILIM_EN rises with no clock
-   edge, and one edge later BIAS_EN and AMP_EN are high with ILIM_EN low. The
-   sequencer alone, with a clean VCCD_OK edge at the same time, stays clear, so
-   the next step is to probe VCCD_OK and VIN_OK as the monitor makes them.
+Monitor flags high with VIN absent
+   Each VCCD-side flag was one VCCD inverter from the inverted VIN-side node.
+   With VCCD present and VIN below about 0.8 V every VIN-side node sits near
+   0 V, so the inverter read it as high and VIN_OK, VOUT_OK and VCCD_OK all sat
+   at VCCD: the sequencer would have run to GOOD with VOUT at 0 V. Each flag is
+   now two VCCD inverters from the true VIN-side node (VIN_OK_H, VOUT_OK_H,
+   VOK). The VCCD comparator runs from VIN and reads VCCD as present from well
+   below UVLO (VCCD_OK reached 1.6 V with VIN under 2.6 V in the first run of
+   the new ``mon_flags`` bench), so VCCD_OK is also taken with VIN_OK_H through
+   a NAND on VCCD. The highest flag below VIN 2.6 V is now under 0.2 uV at
+   every corner and both ends of the VCCD range, and VIN_OK rises at
+   VIN 2.88 V.
+
+Inrush at the start of soft start (open)
+   At ff_hot the input current peaks at 150 mA for a moment at 510 us, as
+   AMP_EN rises with VOUT at 0.2 V, before the current limit takes hold; it
+   then holds about 18 to 20 mA until VOUT is near 3.3 V. At ss_cold the input
+   current swings by 14 to 20 mA peak to peak in every 5 us of soft start,
+   which is the current-limit loop oscillating (see below); its time steps
+   fall to tens of picoseconds, and the ss_cold and ff_hot runs together took
+   679 s of CPU against 95 s at tt. Both belong to the current limit and its
+   replica, not to the sequencer.
 
 Current-limit loop at ss_cold (open)
    The limit loop bench reads -30 and -38 degrees at ss_cold with the loop gain
@@ -122,9 +146,21 @@ DC sweeps
 Sequencer clock edges
    With 5 ns clock edges through 1 kOhm and a 0.5 us maximum time step, the
    transistor-level sequencer entered BIAS one cycle late (28.3 us instead of
-   25.0 us in a short check). Steps of 200 ns and 100 ns gave the cycle the RTL
-   gives. The wake-up benches use 100 ns (200 ns in the long case runs), which
-   costs about 1.2 s of CPU per microsecond of simulated time.
+   25.0 us in a short check). Steps of 200 ns and 100 ns gave the right cycle
+   in that check, but they did not fix the edge: the kit's cell netlists had
+   no junction areas or wire capacitance, and the flops kept landing in either
+   state at other corners and edges (see the sequencer entry above). The
+   whole-macro benches no longer simulate the sequencer as transistors, and
+   their 100 ns (200 ns in the long case runs) maximum step is kept for the
+   analog loops.
+
+KLU with d_cosim
+   ``.options klu`` made the d_cosim wake-up far slower: its first 60 us had
+   not finished after 180 s of CPU, against 10 s without KLU. On the
+   transistor sequencer it took 6,436 Newton iterations where the default
+   solver took 2,876 for the same 8.8 us, so neither bench uses it. XSPICE
+   also lowers trtol to 1 for the whole circuit as soon as a code model is
+   present.
 
 Power-down read too early after a VIN ramp
    The VCCD-absent power-down bench first read the current 40 us after a

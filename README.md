@@ -30,7 +30,8 @@ gain, is what gives the supply rejection at 50 kHz.
 Every figure is from the schematic (transistors with junction areas and
 estimated wire loads; no layout and no model yet), in ngspice with the kit's
 models, over the corners tt (4.0 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot
-(5.0 V, 125 C). "signoff sim" is `signoff sim signoff/baulo.toml BENCH --corner
+(5.0 V, 125 C). In the wake-up rows the sequencer is its synthesised netlist
+in Icarus through d_cosim. "signoff sim" is `signoff sim signoff/baulo.toml BENCH --corner
 tt,ss_cold,ff_hot`; "signoff run" is the first whole `signoff run`; "CI signoff
 run" is `.ci/run` on a clean clone, which repeated every row and gave the same
 figures for the rows met (verdict SIGNOFF OPEN).
@@ -40,16 +41,18 @@ figures for the rows met (verdict SIGNOFF OPEN).
 | Output error, 2.5 V, 0 and 5 mA, 20 samples | within 3% | -0.71 to +0.96% over 360 runs | signoff sim accuracy | met |
 | Dropout, 5 mA, 3.3 V | 300 mV | 11.3 to 18.3 mV | signoff sim dropout | met |
 | Supply rejection at 50 kHz, 5 mA | 26 dB | 49.9 to 60.8 dB | CI signoff run | one ss_cold operating point unsolved |
-| Wake-up to 2%, 5 mA, 3.3 V | 400 us | 222 us at tt | make wakeup | fails at ss_cold and ff_hot |
-| Output error after PGOOD (function_typical) | 3% | 0.105% at tt | make wakeup | met |
+| Wake-up to 2%, 5 mA, 3.3 V | 400 us | 191 to 236 us | signoff sim wakeup | met |
+| Output error after PGOOD (function) | 3% | 0.015 to 0.237% | signoff sim wakeup | met |
 | VIN with 5 mA into the limiter | 5.5 V | 5.167 to 5.189 V | signoff run | met |
 | Quiescent current, tt, no load | 130 uA | 81.8 to 85.9 uA | signoff run | met |
 | Power-down current, 125 C, 5.0 V | 5 uA | 1.48 to 2.68 uA | signoff run | met |
-| Input current peak in wake-up (stretch) | 30 mA | 43.7 mA at tt | make wakeup | missed |
+| Input current peak in wake-up (stretch) | 30 mA | 43.0 mA at tt, 31.6 at ss_cold, 150 at ff_hot | signoff sim wakeup | missed |
 | Line regulation (stretch) | 0.5% | 0.084 to 0.130% | signoff sim linereg | met |
 | Phase margin, 0 to 5 mA, 10 to 100 mOhm | 45 deg | 71.5 to 93.8 deg | CI signoff run | eight ss_cold operating points unsolved |
 | Limiter loop phase margin | 45 deg | 70.7 to 98.2 deg | signoff run | met |
 | Bias start-up to 10% | 20 us | 0.85 to 2.30 us | signoff run | met |
+| Monitor flags below VIN 2.6 V, VCCD 1.6 and 1.95 V | 0.1 V | under 0.2 uV | signoff sim mon_flags | met |
+| Sequencer transistors against Icarus | 0 bits | see signoff/pending | signoff sim seq_transistor | |
 | Model agreement, sequencer bench and flow | | | | not built yet |
 
 The open items, with what was seen, are in `signoff/pending`; the design
@@ -79,10 +82,10 @@ filter has charged; EN low does not restart that wait.
 
 | Command | What it does |
 |---|---|
-| `make wakeup` | The main job: the whole macro with its sequencer as transistors waking up at tt (`CORNER=ss_cold` for another corner), and `doc/wakeup_tt.png` of VIN, VOUT, EN and PGOOD. About 30 minutes. |
+| `make wakeup` | The main job: the whole macro, its sequencer in d_cosim, waking up at tt (`CORNER=ss_cold` for another corner), and `doc/wakeup_tt.png` of VIN, VOUT, EN and PGOOD. About 2 minutes at tt. |
 | `make check` | The test command: the Python tests, then `signoff run` on every configuration in `signoff/`, then the list of open items in `signoff/pending`. |
-| `make build` | Everything from source: gm/ID tables, sizes, the synthesised sequencer as a SPICE subcircuit and the operating-point starting guess. |
-| `make cases` | The review cases kept out of CI (headroom, 315 Ohm source, EN high through a VIN ramp, VCCD rising last, VIN dip, slow VIN ramp with VCCD absent). Their results are in `doc/runs.rst`. |
+| `make build` | Everything from source: gm/ID tables, sizes, the synthesised sequencer with its kit cells extracted, as a SPICE subcircuit and compiled for d_cosim, and the operating-point starting guess. |
+| `make cases` | The review cases kept out of CI (headroom, 315 Ohm source, EN high through a VIN ramp, VCCD rising last, VIN dip, VIN absent for 1 ms with EN high, VIN lost in GOOD, slow VIN ramp with VCCD absent). Their results are in `doc/runs.rst`. |
 
 CI runs `.ci/run`, which makes a virtual environment from `requirements.txt`,
 runs `make build` and then `make check`.
@@ -93,7 +96,8 @@ runs `make build` and then `make check`.
   only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
   failed is listed in `signoff/pending`.
 - ngspice 45 with the SKY130 models under `$PDK_ROOT`, Yosys with read_slang,
-  and Python 3.11 with numpy, spicelib, matplotlib and pytest.
+  Icarus Verilog (with the libvvp that ngspice's d_cosim loads), and Python
+  3.11 with numpy, spicelib, matplotlib and pytest.
 
 ## Documents
 
