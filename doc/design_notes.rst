@@ -86,8 +86,18 @@ Sequencer registers flipping as kit transistors
    ``signoff extract`` and runs at reltol 1e-4 and trtol 1 in its own bench,
    ``seq_transistor``, which compares it with the same netlist in Icarus once a
    clock cycle. With both, the wake-up meets its row at every corner (225 us at
-   tt, 236 us at ss_cold, 191 us at ff_hot), and the ff_hot run no longer loses
-   P1 at 700 us.
+   tt, 236 us at ss_cold, 191 us at ff_hot), the ff_hot run no longer loses P1
+   at 700 us, and with VCCD rising last (``make wakeup-vccd``) the input peaks
+   at 42.0 mA at tt and PGOOD rises. At tt the transistor view matched Icarus
+   in every bit of all 33 samples, including VCCD rising with EN tied high and
+   EN released in either clock phase; its five cases took 672 s of ngspice CPU.
+
+   In Icarus the flops' state starts unknown, as the extracted cells' does.
+   The comparison therefore reaches each preset state by clocking the netlist
+   from a VCCD_OK pulse, and gives the transistor view the same state through
+   ``.ic`` on each flop's slave latch and Q. The kit's Verilog flops are
+   compiled with a 1 ns clock-to-Q (``UNIT_DELAY``), because with zero delay a
+   two-flop synchroniser can pass its input through in one edge.
 
 Monitor flags high with VIN absent
    Each VCCD-side flag was one VCCD inverter from the inverted VIN-side node.
