@@ -96,8 +96,8 @@ Sequencer registers flipping as kit transistors
    The comparison therefore reaches each preset state by clocking the netlist
    from a VCCD_OK pulse, and gives the transistor view the same state through
    ``.ic`` on each flop's slave latch and Q. The kit's Verilog flops are
-   compiled with a 1 ns clock-to-Q (``UNIT_DELAY``), because with zero delay a
-   two-flop synchroniser can pass its input through in one edge.
+   compiled with a 1 ns clock-to-Q (``UNIT_DELAY``), so that no register can
+   take a neighbour's new value on the same edge.
 
 Monitor flags high with VIN absent
    Each VCCD-side flag was one VCCD inverter from the inverted VIN-side node.
