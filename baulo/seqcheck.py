@@ -15,13 +15,17 @@ from baulo import seqspice
 from baulo.post import check_log
 from baulo.rawdata import MeasurementError, load
 
+# Stimulus and sampling
 PERIOD = 1 / 300e3
 EDGE = 5e-9
 CLOCK_START = 2e-6
 SAMPLE_LEAD = 50e-9
 VCCD_RAMP_START = 1e-6
+VCCD_RAMP = 10e-6
 VCCD_TRIP = 1.3
 PREROLL_CYCLES = 1000
+
+# a level shifter's input inverter on each output
 LOAD_CAPACITANCE = "10f"
 
 # The edges set the time step; between them the step may grow to this.
@@ -71,10 +75,10 @@ class Case:
 
 def cases(vccd):
     steady = {"en": 1, "vin_ok": 1, "vout_ok": 0, "vccd_ok": 1, "sel0": 1, "sel1": 0}
-    trip = VCCD_RAMP_START + 10e-6 * VCCD_TRIP / vccd
+    trip = VCCD_RAMP_START + VCCD_RAMP * VCCD_TRIP / vccd
     return [
         # VCCD rises over 10 us with EN and VIN_OK tied to it; VCCD_OK follows at the trip
-        Case("vccd_rising", {**steady, "vccd_ok": 0}, [(trip, "vccd_ok", 1)], cycles=6, vccd_ramp=10e-6),
+        Case("vccd_rising", {**steady, "vccd_ok": 0}, [(trip, "vccd_ok", 1)], cycles=6, vccd_ramp=VCCD_RAMP),
 
         # EN releases the clear in the high and in the low phase of CLK, settle count done
         Case("en_clock_high", {**steady, "en": 0}, [(CLOCK_START + 0.25 * PERIOD, "en", 1)], cycles=4,
@@ -201,7 +205,7 @@ def icarus_bench(case, regs):
         ]
     lines.append(f"        $display(\"preset %b\", {{{state}}});")
 
-    timeline = [(time, statement) for time, statement in edge_events(case)]
+    timeline = edge_events(case)
     timeline += [(time, f"$display(\"sample {k} %b\", {{{', '.join(expressions)}}});")
                  for k, time in enumerate(case.sample_times())]
     timeline.sort(key=lambda item: item[0])
