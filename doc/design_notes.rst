@@ -88,9 +88,10 @@ Sequencer registers flipping as kit transistors
    clock cycle. With both, the wake-up meets its row at every corner (225 us at
    tt, 236 us at ss_cold, 191 us at ff_hot), the ff_hot run no longer loses P1
    at 700 us, and with VCCD rising last (``make wakeup-vccd``) the input peaks
-   at 42.0 mA at tt and PGOOD rises. At tt the transistor view matched Icarus
-   in every bit of all 33 samples, including VCCD rising with EN tied high and
-   EN released in either clock phase; its five cases took 672 s of ngspice CPU.
+   at 42.0 mA at tt and PGOOD rises. At tt, ss_cold and ff_hot the transistor
+   view matched Icarus in every bit of all 33 samples, including VCCD rising
+   with EN tied high and EN released in either clock phase. Its five cases
+   take 626 to 694 s of ngspice CPU at each corner, about 13 s a clock edge.
 
    In Icarus the flops' state starts unknown, as the extracted cells' does.
    The comparison therefore reaches each preset state by clocking the netlist

@@ -52,7 +52,7 @@ figures for the rows met (verdict SIGNOFF OPEN).
 | Limiter loop phase margin | 45 deg | 70.7 to 98.2 deg | signoff run | met |
 | Bias start-up to 10% | 20 us | 0.85 to 2.30 us | signoff run | met |
 | Monitor flags below VIN 2.6 V, VCCD 1.6 and 1.95 V | 0.1 V | under 0.2 uV | signoff sim mon_flags | met |
-| Sequencer transistors against Icarus | 0 bits | see signoff/pending | signoff sim seq_transistor | |
+| Sequencer as extracted transistors against Icarus, bits that differ | 0 | 0 (33 samples of 35 signals) | signoff sim seq_transistor | met |
 | Model agreement, sequencer bench and flow | | | | not built yet |
 
 The open items, with what was seen, are in `signoff/pending`; the design
