@@ -78,8 +78,9 @@ Sequencer registers flipping as kit transistors
    at ss_cold. At tt the settle counter read 246 straight after reset, at
    ff_hot BIAS_EN, AMP_EN and ILIM_EN all dropped at the SOFT to RUN edge, and
    with VCCD rising last the registers ran into RUN without the settle count
-   (749 mA input peak). The netlist itself was right: in Icarus with the kit's
-   Verilog models it gave the RTL's sequence. The whole-macro benches now run
+   (749 mA input peak). The netlist itself is right: in Icarus with the kit's
+   Verilog models it steps through the settle count, BIAS, SOFT, RUN and GOOD
+   as the RTL does. The whole-macro benches now run
    the synthesised netlist in Icarus through d_cosim, with the kit's hd buffer
    as extracted transistors on each output, and fail if any sequencer output
    is unknown after VCCD_OK rises. The transistor view takes every cell from
