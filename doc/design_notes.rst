@@ -120,9 +120,9 @@ Inrush at the start of soft start (open)
    then holds about 18 to 20 mA until VOUT is near 3.3 V. At ss_cold the input
    current swings by 14 to 20 mA peak to peak in every 5 us of soft start,
    which is the current-limit loop oscillating (see below); its time steps
-   fall to tens of picoseconds, and the ss_cold and ff_hot runs together took
-   679 s of CPU against 95 s at tt. Both belong to the current limit and its
-   replica, not to the sequencer.
+   fall to tens of picoseconds, and the ss_cold wake-up took about 590 s of
+   CPU against 95 s at tt and 91 s at ff_hot. Both belong to the current limit
+   and its replica, not to the sequencer.
 
 Current-limit loop at ss_cold (open)
    The limit loop bench reads -30 and -38 degrees at ss_cold with the loop gain
