@@ -117,7 +117,9 @@ Monitor flags high with VIN absent
 Inrush at the start of soft start (open)
    At ff_hot the input current peaks at 150 mA for a moment at 510 us, as
    AMP_EN rises with VOUT at 0.2 V, before the current limit takes hold; it
-   then holds about 18 to 20 mA until VOUT is near 3.3 V. At ss_cold the input
+   then holds about 18 to 20 mA until VOUT is near 3.3 V. The same spike
+   reaches 67 mA for 3.8 us at ss_cold with a 315 Ohm source, where VIN sits
+   at 5.1 V when soft start begins. At ss_cold with 75 Ohm the input
    current swings by 14 to 20 mA peak to peak in every 5 us of soft start,
    which is the current-limit loop oscillating (see below); its time steps
    fall to tens of picoseconds, and the ss_cold wake-up took about 590 s of
