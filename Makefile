@@ -90,14 +90,17 @@ clean:
 	rm -rf build
 
 # cases run outside CI, whose results are recorded in doc/runs.rst
-.PHONY: cases headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip wakeup-vin-late wakeup-vin-drop powerdown-slow softstart
-cases: headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip wakeup-vin-late wakeup-vin-drop powerdown-slow softstart
+.PHONY: cases headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip wakeup-vin-late wakeup-vin-drop powerdown-slow softstart wakeup-40
+cases: headroom wakeup-315 wakeup-40 wakeup-enramp wakeup-vccd wakeup-dip wakeup-vin-late wakeup-vin-drop powerdown-slow softstart
 
 headroom: build
 	signoff sim signoff/baulo.toml headroom --corner ss_cold --at vset=1.8,2.5 --schematic
 
 wakeup-315: build
 	signoff sim signoff/baulo.toml wakeup --corner ss_cold --at rsrc=315 --out build/signoff/case_wakeup_315
+
+wakeup-40: build
+	signoff sim signoff/baulo.toml wakeup --corner ff_hot --at rsrc=40 --out build/signoff/case_wakeup_40
 
 wakeup-enramp: build
 	signoff sim signoff/baulo.toml wakeup_enramp --corner $(CORNER)
