@@ -90,8 +90,8 @@ clean:
 	rm -rf build
 
 # cases run outside CI, whose results are recorded in doc/runs.rst
-.PHONY: cases headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip wakeup-vin-late wakeup-vin-drop powerdown-slow softstart wakeup-40
-cases: headroom wakeup-315 wakeup-40 wakeup-enramp wakeup-vccd wakeup-dip wakeup-vin-late wakeup-vin-drop powerdown-slow softstart
+.PHONY: cases headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip wakeup-vin-late wakeup-vin-drop powerdown-slow softstart wakeup-40 wakeup-vccd-drop
+cases: headroom wakeup-315 wakeup-40 wakeup-enramp wakeup-vccd wakeup-dip wakeup-vin-late wakeup-vin-drop wakeup-vccd-drop powerdown-slow softstart
 
 headroom: build
 	signoff sim signoff/baulo.toml headroom --corner ss_cold --at vset=1.8,2.5 --schematic
@@ -110,6 +110,9 @@ wakeup-vccd: build
 
 wakeup-dip: build
 	signoff sim signoff/baulo.toml wakeup_dip --corner ss_cold
+
+wakeup-vccd-drop: build
+	signoff sim signoff/baulo.toml wakeup_vccd_drop --corner $(CORNER) --out build/signoff/case_wakeup_vccd_drop
 
 wakeup-vin-late: build
 	signoff sim signoff/baulo.toml wakeup_vinlate --corner $(CORNER) --out build/signoff/case_wakeup_vinlate

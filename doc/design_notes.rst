@@ -167,22 +167,16 @@ Monitor flags high with VIN absent
    VIN 2.88 V.
 
 Inrush at the start of soft start (open)
-   At ff_hot the input current peaks at 150 mA for a moment at 510 us, as
-   AMP_EN rises with VOUT at 0.2 V, before the current limit takes hold; it
-   then holds about 18 to 20 mA until VOUT is near 3.3 V. The same spike
-   reaches 67 mA for 3.8 us at ss_cold with a 315 Ohm source, where VIN sits
-   at 5.1 V when soft start begins. At ss_cold with 75 Ohm the input
-   current swings by 14 to 20 mA peak to peak in every 5 us of soft start,
-   which is the current-limit loop oscillating (see below); its time steps
-   fall to tens of picoseconds, and the ss_cold wake-up took about 590 s of
-   CPU against 95 s at tt and 91 s at ff_hot. Both belong to the current limit
-   and its replica, not to the sequencer.
-
-Current-limit loop at ss_cold (open)
-   The limit loop bench reads -30 and -38 degrees at ss_cold with the loop gain
-   above 1 up to 33 to 42 MHz. Whether this is a real instability or an
-   artefact of injecting at the replica gate is not resolved. At ff_hot the
-   bench's operating point at VOUT 0.1 V lands with P1 at 158 mA.
+   With the replica servo and the Miller follower in place, the limit holds
+   20 mA while VOUT ramps, but the input current jumps to 306 mA (tt),
+   403 mA (ss_cold) and 391 mA (ff_hot) for about 0.4 us as AMP_EN rises
+   (506.7 us at tt), with VOUT still under 0.1 V. The amplifier and the
+   follower pull the P1 gate down within nanoseconds, while the limit's
+   comparison node has to slew through the 5 pF before its pull-up acts.
+   With P1 off during BIAS the replica carries nothing, so that node and the
+   servos start from a rail. Not fixed yet: the inrush stretch row stays open.
+   The first limit, with its lone PMOS switch, gave 43 mA at tt and 150 mA at
+   ff_hot at the same edge.
 
 Layout
 ------
@@ -199,6 +193,31 @@ Contact cuts off the 5 nm grid
 
 Simulation
 ----------
+
+Start-up ramps from 0 V with the extracted core
+   Once the core was simulated from its extraction, a supply ramp from 0 V
+   at ff_hot took ngspice to sub-ns steps while VIN was within a few tens of
+   mV of 0 V: 9,400 points in the first 20 us of the start-up that makes the
+   starting guess, and more than 10 minutes for one accuracy run. The nodes
+   that chatter are the core's start-up pull-up chain and other
+   subthreshold nodes with a few aF of wiring. Gear integration, a larger
+   vntol or abstol, or gmin did not help. The start-up benches now ramp from
+   0.6 V, below every threshold of the 5 V devices (50 us in 3.5 s), and the
+   monitor-flag bench reads VIN 0 to 0.5 V from operating points and ramps
+   from 0.6 V.
+
+DC figures from the transient's end state
+   An ``.op`` after a ``tran`` in the same ngspice run does not start from the
+   transient's last point (a latch that the transient set lands in its other
+   state), so ``baulo/dcop.py`` copies the deck that ran, turns the start-up
+   off through ``.param startup=0``, gives every node a ``.nodeset`` at the
+   chosen instant and solves the ``.op`` in a second run. At no load the two
+   differ by under 0.1 mV, against 1.25 mV allowed at the 2.5 V setting.
+
+Limiter operating point at ss_cold, -40 C
+   With the extracted core, Newton from 0 V missed the limiter bench's
+   solution at ss_cold, -40 C and ngspice fell back to a transient operating
+   point. A ``.nodeset`` of VIN at the clamp solves it at every corner.
 
 Newton with the kit's models
    With the kit's ``hsa`` compatibility mode, which the models need, the error
