@@ -12,8 +12,7 @@ ven en 0 {vin_soft}
 vheld out 0 {vout}
 
 * regulator path
-xbias vin 0 en 0 vbp vbpc vbnc ilim_bias baulo_bias
-xea vin 0 ref fb eaout vbp vbpc vbnc en 0 baulo_ea
+xcore vin 0 ref fb eaout en 0 en 0 vbp vbpc vbnc ilim_bias baulo_core
 xbuf vin 0 eaout gate vbp baulo_buf
 xpass vin 0 out gate eaout en 0 baulo_pass
 xdiv out fb 0 0 0 en baulo_div
