@@ -16,7 +16,7 @@ xdiv out fb 0 0 0 en baulo_div
 * limit, replica gate fed through the loop break
 vprobe gate_i gate dc 0 ac 1
 vref_i ref_i 0 {vref} ac 1m
-xilim vin 0 ref_i out gate_i eaout ilim_bias en 0 rd_loop rd_loop dm_loop dm_loop baulo_ilim
+xilim vin 0 ref_i out gate_i eaout ilim_bias en 0 0 rd_loop rd_loop dm_loop dm_loop baulo_ilim
 
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ xdiv out fb 0 0 0 en baulo_div
 * limit, each servo closed at its sense input through a probe that opens it for AC
 vsrv rds rd dc 0 ac 0
 vdms dms dm dc 0 ac 0
-xilim vin 0 ref out gate eaout ilim_bias en 0 rd rds dm dms baulo_ilim
+xilim vin 0 ref out gate eaout ilim_bias en 0 0 rd rds dm dms baulo_ilim
 
 .control
 set num_threads=1

@@ -21,5 +21,5 @@ Xpass VIN VSS VOUT gate eaout amp_en_h amp_en_hb baulo_pass
 Xdiv SENSE fb VSS tap0_h tap1_h tap2_h baulo_div
 
 * soft-start current limit; its servos are closed here, so that a bench can open them
-Xilim VIN VSS VREF VOUT gate eaout ilim_bias ilim_en_h ilim_en_hb ilim_rd ilim_rd ilim_dm ilim_dm baulo_ilim
+Xilim VIN VSS VREF VOUT gate eaout ilim_bias ilim_en_h ilim_en_hb amp_en_hb ilim_rd ilim_rd ilim_dm ilim_dm baulo_ilim
 .ends baulo_analog

@@ -1,5 +1,5 @@
 * baulo_ilim: soft-start current limit through a P1 replica
-.subckt baulo_ilim VIN VSS VREF VOUT GATE EAOUT ILIM_BIAS ILIM_EN_H ILIM_EN_HB RD RDS DM DMS
+.subckt baulo_ilim VIN VSS VREF VOUT GATE EAOUT ILIM_BIAS ILIM_EN_H ILIM_EN_HB AMP_EN_HB RD RDS DM DMS
 
 * bias
 XNEN ILIM_BIAS ILIM_EN_H NBI VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; switch, drop only
@@ -143,14 +143,31 @@ XROFF GR ILIM_EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 
 * comparison of the two sink gates, one unit each
 XKV CMP SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; one unit, as a replica sink unit
 XKR CD GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; one unit, as XSRM0
-XCD CD CD VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10, 2 uA
-XCDM CMP CD VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10, 2 uA
+
+XCD CD CD CDS VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10, 2 uA
+XCDM CMP CD CMS VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10, 2 uA
+
+* At VOUT 0 V the reference servo cannot hold DM at VOUT, GR winds up to 1.4 V
+* and XKR asks for tens of uA, which XCDM would then hold CMP up with against
+* the Miller capacitor. Two PBI units in the source of each side cap the mirror
+* at 5 uA. At 2 uA they sit in triode, alike on both sides.
+XCDL0 CDS PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.59 l=1 ad=1.3311 as=1.3311 pd=9.76 ps=9.76  ; unit as XPBD, 2.5 uA cap
+XCDL1 CDS PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.59 l=1 ad=1.3311 as=1.3311 pd=9.76 ps=9.76  ; unit as XPBD, 2.5 uA cap
+XCML0 CMS PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.59 l=1 ad=1.3311 as=1.3311 pd=9.76 ps=9.76  ; unit as XPBD, 2.5 uA cap
+XCML1 CMS PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.59 l=1 ad=1.3311 as=1.3311 pd=9.76 ps=9.76  ; unit as XPBD, 2.5 uA cap
 
 * EAOUT pull-up, its Miller capacitor driven from a follower of EAOUT. The
 * capacitor on EAOUT itself left 45 degrees in the regulation loop in SOFT, where
 * CMP sits at VIN while the limit is idle; the follower hides it, and with its
 * bias gone in RUN it needs no switch.
 XCPU CMP ILIM_EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off clamp
+
+* CMP held at VSS in SOFT until the amplifier is enabled, so that soft start
+* begins with the pull-up fully on and the limit lets P1 on at the rate of XCDM
+* into XCC. Left at VIN, CMP had to fall a VSG of XEF and of XPU before the
+* pull-up acted, and P1 was fully on by then.
+XCPA CMP AMP_EN_HB CPS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; outpulls the 2 uA of XCDM
+XCPB CPS ILIM_EN_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; no path in power-down, where XCPU holds CMP at VIN
 XCC CMP EF sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF Miller, dominant pole of the limit loop
 XEF VSS EAOUT EF EF sky130_fd_pr__pfet_g5v0d10v5 w=23.3 l=1 ad=6.757 as=6.757 pd=47.18 ps=47.18  ; gm/ID 10 at 20 uA, own well; 1/gm with 5 pF puts the zero near 6 MHz
 XEFS EF PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=36.72 l=1 ad=10.6488 as=10.6488 pd=74.02 ps=74.02  ; gm/ID 12, 20 uA

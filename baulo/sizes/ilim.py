@@ -36,6 +36,8 @@ DEVICES = [
     Sized(("XPCS",), "nfet", length=1.0, gm_id=12, current=2e-6, why="cascode bias"),
     Sized(tuple(f"XSV{i}" for i in range(10)) + tuple(f"XSRM{i}" for i in range(10)) + ("XKV", "XKR"), "nfet",
           length=1.0, gm_id=12, current=2e-6, why="sink unit: ten each for the replica and the reference, one each for the comparison"),
+    Sized(("XCDL0", "XCDL1", "XCML0", "XCML1"), "pfet", length=1.0, gm_id=12, current=2.5e-6,
+          why="PBI unit in the comparison mirror's sources, caps it at 5 uA when the reference servo winds up at VOUT 0 V"),
     *servo("V"),
     *servo("R"),
     Sized(("XCD", "XCDM"), "pfet", length=1.0, gm_id=10, current=2e-6, why="comparison mirror"),
@@ -45,6 +47,8 @@ DEVICES = [
     Fixed(("XCPU", "XPBOFF"), "pfet", width=0.42, length=0.5, why="holds a gate off when disabled"),
     Fixed(("XNEN",), "nfet", width=2.0, length=0.5, why="ILIM_BIAS enable, drop only"),
     Fixed(("XNOFF", "XAOFF"), "nfet", width=0.42, length=0.5, why="clamps a gate when disabled"),
+    Fixed(("XCPA", "XCPB"), "nfet", width=0.42, length=0.5,
+          why="holds CMP at VSS in SOFT until the amplifier is enabled, outpulls 2 uA"),
     Fixed(tuple(f"XRR{i}" for i in range(4)), "res", width=1.0, length=45.0,
           why="15 k unit, 60 k sets 20 uA from VREF"),
 ]
