@@ -166,17 +166,33 @@ Monitor flags high with VIN absent
    every corner and both ends of the VCCD range, and VIN_OK rises at
    VIN 2.88 V.
 
-Inrush at the start of soft start (open)
-   At ff_hot the input current peaks at 150 mA for a moment at 510 us, as
-   AMP_EN rises with VOUT at 0.2 V, before the current limit takes hold; it
-   then holds about 18 to 20 mA until VOUT is near 3.3 V. The same spike
-   reaches 67 mA for 3.8 us at ss_cold with a 315 Ohm source, where VIN sits
-   at 5.1 V when soft start begins. At ss_cold with 75 Ohm the input
-   current swings by 14 to 20 mA peak to peak in every 5 us of soft start,
-   which is the current-limit loop oscillating (see below); its time steps
-   fall to tens of picoseconds, and the ss_cold wake-up took about 590 s of
-   CPU against 95 s at tt and 91 s at ff_hot. Both belong to the current limit
-   and its replica, not to the sequencer.
+Inrush at the start of soft start
+   The whole-macro wake-up drew 306 mA (tt), 403 mA (ss_cold) and 391 mA
+   (ff_hot) for about 0.4 us as AMP_EN rose, with VOUT at 0 V, and then the
+   limit held 20 mA. The soft-start bench at VOUT 0 V shows why. While the
+   limit was idle its comparison node CMP sat at VIN, and the Miller follower
+   EF sat at VIN too, because EAOUT was held there. When the amplifier came
+   on, EAOUT fell at its slew rate (about 150 V/us) through one VSG of the
+   follower XEF before EF and CMP moved at all, and through another VSG of
+   the pull-up XPU before it conducted. By then P1's gate was 1.4 V below VIN.
+   At VOUT 0 V the reference servo also cannot hold its sinks' drain at VOUT,
+   so GR wound up to 1.4 to 1.8 V, XKR asked for tens of uA, and XCDM held CMP
+   up against the Miller capacitor: EAOUT then fell at 5 V/us where the
+   Miller capacitor alone allows about 0.4 V/us.
+
+   CMP is now held at VSS from ILIM_EN until AMP_EN (two 0.42 um NMOS in
+   series, gated by AMP_EN_HB and ILIM_EN_H, so no path in power-down or in
+   RUN). Soft start therefore begins with the pull-up fully on, and XCDM
+   releases P1 at the rate it charges the Miller capacitor. Each side of the
+   comparison mirror has two PBI units in its source, which cap it at 5 uA
+   and sit in triode at the nominal 2 uA. The first attempt put two NBI units
+   in series with XKR's drain instead, which halved the limit to 10 mA,
+   because their source was not at VSS. The input peak is now 20.3 mA (tt),
+   18.6 mA (ss_cold) and 29.3 mA (ff_hot), the last a short overshoot at
+   516 us as the limit first engages, with VOUT near 0.05 V. Near VOUT 0 V the
+   limit now sits below 20 mA (3 to 16 mA at tt) until VOUT passes about
+   50 mV, which costs the wake-up 8 to 27 us. The 315 Ohm case and the ss_cold
+   oscillation seen in soft start with 75 Ohm have not been rerun.
 
 Current-limit loop at ss_cold (open)
    The limit loop bench reads -30 and -38 degrees at ss_cold with the loop gain
