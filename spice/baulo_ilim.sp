@@ -156,18 +156,18 @@ XCDL1 CDS PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.59 l=1 ad=1.3311 as=1.331
 XCML0 CMS PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.59 l=1 ad=1.3311 as=1.3311 pd=9.76 ps=9.76  ; unit as XPBD, 2.5 uA cap
 XCML1 CMS PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.59 l=1 ad=1.3311 as=1.3311 pd=9.76 ps=9.76  ; unit as XPBD, 2.5 uA cap
 
+* CMP held at VSS in SOFT until the amplifier is enabled, so that soft start
+* begins with the pull-up fully on and the limit lets P1 on at the rate of XCDM
+* into XCC. Left at VIN, CMP had to fall a VSG of XEF and of XPU before the
+* pull-up acted, and P1 was fully on by then.
+XCPA CMP AMP_EN_HB CPS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; outpulls XCDM, at most 5 uA
+XCPB CPS ILIM_EN_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; no path in power-down, where XCPU holds CMP at VIN
+
 * EAOUT pull-up, its Miller capacitor driven from a follower of EAOUT. The
 * capacitor on EAOUT itself left 45 degrees in the regulation loop in SOFT, where
 * CMP sits at VIN while the limit is idle; the follower hides it, and with its
 * bias gone in RUN it needs no switch.
 XCPU CMP ILIM_EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; off clamp
-
-* CMP held at VSS in SOFT until the amplifier is enabled, so that soft start
-* begins with the pull-up fully on and the limit lets P1 on at the rate of XCDM
-* into XCC. Left at VIN, CMP had to fall a VSG of XEF and of XPU before the
-* pull-up acted, and P1 was fully on by then.
-XCPA CMP AMP_EN_HB CPS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; outpulls the 2 uA of XCDM
-XCPB CPS ILIM_EN_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; no path in power-down, where XCPU holds CMP at VIN
 XCC CMP EF sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF Miller, dominant pole of the limit loop
 XEF VSS EAOUT EF EF sky130_fd_pr__pfet_g5v0d10v5 w=23.3 l=1 ad=6.757 as=6.757 pd=47.18 ps=47.18  ; gm/ID 10 at 20 uA, own well; 1/gm with 5 pF puts the zero near 6 MHz
 XEFS EF PBI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=36.72 l=1 ad=10.6488 as=10.6488 pd=74.02 ps=74.02  ; gm/ID 12, 20 uA
