@@ -300,3 +300,10 @@ Headroom case on the extracted core
    ``build/nodeset/analog_schematic.sp``, with the core's inner nodes under
    their schematic names and the extraction's own wires left out, and the
    headroom bench includes that file (121.8 mV at tt, 2.5 V, in a trial run).
+
+Limit-current bench on the extracted core
+   With the core's ``layout`` key set, ``ilim_servo`` stopped on ``unknown
+   subckt baulo_bias`` at every point, because it instantiated the bias and
+   the amplifier as two subcircuits, and only ``baulo_core`` is taken from the
+   extraction. The bench now instantiates ``baulo_core``, as ``ilim_loop``
+   does, and reads 19.0 to 20.1 mA at tt.
