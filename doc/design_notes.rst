@@ -191,8 +191,24 @@ Inrush at the start of soft start
    18.6 mA (ss_cold) and 29.3 mA (ff_hot), the last a short overshoot at
    516 us as the limit first engages, with VOUT near 0.05 V. Near VOUT 0 V the
    limit now sits below 20 mA (3 to 16 mA at tt) until VOUT passes about
-   50 mV, which costs the wake-up 8 to 27 us. The 315 Ohm case and the ss_cold
-   oscillation seen in soft start with 75 Ohm have not been rerun.
+   50 mV, which costs the wake-up 8 to 27 us. The ff_hot peak is the
+   reference servo unwinding from GR 1.5 V as VOUT passes 50 mV, while the
+   capped mirror still allows up to 2.5 times the reference (24.3 mA at 11 us
+   in the soft-start bench at VOUT 0 V, against 21.6 mA once settled). The
+   315 Ohm case and the ss_cold oscillation seen in soft start with 75 Ohm
+   have not been rerun.
+
+Current limit at the resistor crossings (open)
+   At ss, -40 C with low resistors the limit reads 23.5 to 25.2 mA (25.2 at
+   VIN 5.0 V, VOUT 0.1 V), and at ff, 125 C with high resistors 15.3 to
+   16.0 mA, both before and after the soft-start change. The reference is
+   VREF over 60 k of res_high_po, whose sheet is 277, 325 and 370 Ohm/sq at
+   the low, typical and high corners, and whose body takes the generic poly's
+   tc1 of +0.514e-3/K in the kit's combined models. That alone spans 1.45 to 1
+   against the 1.48 to 1 of the limit's window. The kit's other resistors
+   that the project may use (generic poly, diffusion, wells, metals) also
+   have a positive tc1 there, so no mix of them cancels the drift, and none
+   touches the sheet spread. The limit is not changed.
 
 Current-limit loop at ss_cold (open)
    The limit loop bench reads -30 and -38 degrees at ss_cold with the loop gain
