@@ -201,14 +201,15 @@ Inrush at the start of soft start
 Current limit at the resistor crossings (open)
    At ss, -40 C with low resistors the limit reads 23.5 to 25.2 mA (25.2 at
    VIN 5.0 V, VOUT 0.1 V), and at ff, 125 C with high resistors 15.3 to
-   16.0 mA, both before and after the soft-start change. The reference is
-   VREF over 60 k of res_high_po, whose sheet is 277, 325 and 370 Ohm/sq at
-   the low, typical and high corners, and whose body takes the generic poly's
-   tc1 of +0.514e-3/K in the kit's combined models. That alone spans 1.45 to 1
-   against the 1.48 to 1 of the limit's window. The kit's other resistors
-   that the project may use (generic poly, diffusion, wells, metals) also
-   have a positive tc1 there, so no mix of them cancels the drift, and none
-   touches the sheet spread. The limit is not changed.
+   16.0 mA. The circuit before the soft-start change read the same within
+   0.04 mA at VIN 5.0 V. The reference is VREF over 60 k of res_high_po,
+   whose sheet is 277, 325 and 370 Ohm/sq at the low, typical and high
+   corners, and whose body takes the generic poly's tc1 of +0.514e-3/K in the
+   kit's combined models. That alone spans about 1.46 to 1, against 1.48 to 1
+   for the limit's window. The kit's other resistors that the project may use
+   (generic poly, diffusion, wells, metals) also have a positive tc1 there,
+   so no mix of them cancels the drift, and none touches the sheet spread.
+   The limit is not changed.
 
 Current-limit loop at ss_cold (open)
    The limit loop bench reads -30 and -38 degrees at ss_cold with the loop gain
