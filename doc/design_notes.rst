@@ -166,17 +166,50 @@ Monitor flags high with VIN absent
    every corner and both ends of the VCCD range, and VIN_OK rises at
    VIN 2.88 V.
 
-Inrush at the start of soft start (open)
-   With the replica servo and the Miller follower in place, the limit holds
-   20 mA while VOUT ramps, but the input current jumps to 306 mA (tt),
-   403 mA (ss_cold) and 391 mA (ff_hot) for about 0.4 us as AMP_EN rises
-   (506.7 us at tt), with VOUT still under 0.1 V. The amplifier and the
-   follower pull the P1 gate down within nanoseconds, while the limit's
-   comparison node has to slew through the 5 pF before its pull-up acts.
-   With P1 off during BIAS the replica carries nothing, so that node and the
-   servos start from a rail. Not fixed yet: the inrush stretch row stays open.
-   The first limit, with its lone PMOS switch, gave 43 mA at tt and 150 mA at
-   ff_hot at the same edge.
+Inrush at the start of soft start
+   The whole-macro wake-up drew 306 mA (tt), 403 mA (ss_cold) and 391 mA
+   (ff_hot) for about 0.4 us as AMP_EN rose, with VOUT at 0 V, and then the
+   limit held 20 mA. The soft-start bench at VOUT 0 V shows why. While the
+   limit was idle its comparison node CMP sat at VIN, and the Miller follower
+   EF sat at VIN too, because EAOUT was held there. When the amplifier came
+   on, EAOUT fell at its slew rate (about 150 V/us) through one VSG of the
+   follower XEF before EF and CMP moved at all, and through another VSG of
+   the pull-up XPU before it conducted. By then P1's gate was 1.4 V below VIN.
+   At VOUT 0 V the reference servo also cannot hold its sinks' drain at VOUT,
+   so GR wound up to 1.4 to 1.8 V, XKR asked for tens of uA, and XCDM held CMP
+   up against the Miller capacitor: EAOUT then fell at 5 V/us where the
+   Miller capacitor alone allows about 0.4 V/us.
+
+   CMP is now held at VSS from ILIM_EN until AMP_EN (two 0.42 um NMOS in
+   series, gated by AMP_EN_HB and ILIM_EN_H, so no path in power-down or in
+   RUN). Soft start therefore begins with the pull-up fully on, and XCDM
+   releases P1 at the rate it charges the Miller capacitor. Each side of the
+   comparison mirror has two PBI units in its source, which cap it at 5 uA
+   and sit in triode at the nominal 2 uA. The first attempt put two NBI units
+   in series with XKR's drain instead, which halved the limit to 10 mA,
+   because their source was not at VSS. The input peak is now 20.3 mA (tt),
+   18.6 mA (ss_cold) and 29.3 mA (ff_hot), the last a short overshoot at
+   516 us as the limit first engages, with VOUT near 0.05 V. Near VOUT 0 V the
+   limit now sits below 20 mA (3 to 16 mA at tt) until VOUT passes about
+   50 mV, which costs the wake-up 8 to 27 us. The ff_hot peak is the
+   reference servo unwinding from GR 1.5 V as VOUT passes 50 mV, while the
+   capped mirror still allows up to 2.5 times the reference (24.3 mA at 11 us
+   in the soft-start bench at VOUT 0 V, against 21.6 mA once settled). The
+   315 Ohm case and the ss_cold oscillation seen in soft start with 75 Ohm
+   have not been rerun.
+
+Current limit at the resistor crossings (open)
+   At ss, -40 C with low resistors the limit reads 23.5 to 25.2 mA (25.2 at
+   VIN 5.0 V, VOUT 0.1 V), and at ff, 125 C with high resistors 15.3 to
+   16.0 mA. The circuit before the soft-start change read the same within
+   0.04 mA at VIN 5.0 V. The reference is VREF over 60 k of res_high_po,
+   whose sheet is 277, 325 and 370 Ohm/sq at the low, typical and high
+   corners, and whose body takes the generic poly's tc1 of +0.514e-3/K in the
+   kit's combined models. That alone spans about 1.46 to 1, against 1.48 to 1
+   for the limit's window. The kit's other resistors that the project may use
+   (generic poly, diffusion, wells, metals) also have a positive tc1 there,
+   so no mix of them cancels the drift, and none touches the sheet spread.
+   The limit is not changed.
 
 Layout
 ------
@@ -303,3 +336,10 @@ Headroom case on the extracted core
    ``build/nodeset/analog_schematic.sp``, with the core's inner nodes under
    their schematic names and the extraction's own wires left out, and the
    headroom bench includes that file (121.8 mV at tt, 2.5 V, in a trial run).
+
+Limit-current bench on the extracted core
+   With the core's ``layout`` key set, ``ilim_servo`` stopped on ``unknown
+   subckt baulo_bias`` at every point, because it instantiated the bias and
+   the amplifier as two subcircuits, and only ``baulo_core`` is taken from the
+   extraction. The bench now instantiates ``baulo_core``, as ``ilim_loop``
+   does, and reads 19.0 to 20.1 mA at tt.
