@@ -78,14 +78,29 @@ The application needs a 4.7 uF filter at VIN. After VIN_OK and VCCD_OK rise
 the sequencer waits 128 clock cycles (427 us) before it will start, so that the
 filter has charged; EN low does not restart that wait.
 
+## Views
+
+Each block is simulated in the view that is sound for it, and every figure
+names its view.
+
+| Block | View in the regulator benches | Where else |
+|---|---|---|
+| baulo_core (bias and amplifier) | extracted from the gdstk layout (Magic, wiring capacitance) | its schematic in `signoff/baulo_core.toml` for LVS, and with `--schematic` for the headroom case |
+| the other analog blocks | schematic: transistors with junction areas and estimated wire loads | |
+| baulo_seq | the Yosys netlist in Icarus through ngspice's d_cosim, driving the level shifters through hd buffers extracted from the kit's layout | the same netlist as extracted kit cells in `seq_transistor`, compared with Icarus bit by bit |
+
+There is no OpenROAD flow yet, so both sequencer views use the synthesised
+netlist `build/seq/baulo_seq.v`.
+
 ## Running it
 
 | Command | What it does |
 |---|---|
 | `make wakeup` | The main job: the whole macro, its sequencer in d_cosim, waking up at tt (`CORNER=ss_cold` for another corner), and `doc/wakeup_tt.png` of VIN, VOUT, EN and PGOOD. About 2 minutes at tt. |
 | `make check` | The test command: the Python tests, then `signoff run` on every configuration in `signoff/`, then the list of open items in `signoff/pending`. |
-| `make build` | Everything from source: gm/ID tables, sizes, the synthesised sequencer with its kit cells extracted, as a SPICE subcircuit and compiled for d_cosim, and the operating-point starting guess. |
-| `make cases` | The review cases kept out of CI (headroom, 315 Ohm source, EN high through a VIN ramp, VCCD rising last, VIN dip, VIN absent for 1 ms with EN high, VIN lost in GOOD, slow VIN ramp with VCCD absent). Their results are in `doc/runs.rst`. |
+| `make build` | Everything from source: gm/ID tables, sizes, the drawn core's GDS, the synthesised sequencer with its kit cells extracted (as a SPICE subcircuit and compiled for d_cosim), and the operating-point starting guess at each corner. |
+| `make cases` | The review cases kept out of CI (headroom, 40 and 315 Ohm sources, EN high through a VIN ramp, VCCD rising last, VCCD lost in GOOD, VIN dip, VIN absent for 1 ms with EN high, VIN lost in GOOD, slow VIN ramp with VCCD absent, soft start at the limit). Their results are in `doc/runs.rst`. |
+| `make layout-png` | `doc/layout_core.png` from the drawn core. |
 
 CI runs `.ci/run`, which makes a virtual environment from `requirements.txt`,
 runs `make build` and then `make check`.
@@ -96,8 +111,9 @@ runs `make build` and then `make check`.
   only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
   failed is listed in `signoff/pending`.
 - ngspice 45 with the SKY130 models under `$PDK_ROOT`, Yosys with read_slang,
-  Icarus Verilog (with the libvvp that ngspice's d_cosim loads), and Python
-  3.11 with numpy, spicelib, matplotlib and pytest.
+  Icarus Verilog (with the libvvp that ngspice's d_cosim loads), Magic, netgen
+  and KLayout (run by `signoff` for the drawn core), and Python 3.11 with
+  numpy, spicelib, matplotlib, gdstk and pytest.
 
 ## Documents
 
