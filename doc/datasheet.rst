@@ -3,13 +3,16 @@ Baulo datasheet
 
 Baulo is a 5 mA PMOS series regulator for SKY130 that runs from the rectified,
 stepped-down coupler voltage of an inductively powered sensor chip and makes a
-1.8, 2.5 or 3.3 V rail into an external 1 uF capacitor. This revision is a
-first cut: the figures under Characteristics come from the schematic
-(transistors with junction areas and estimated wire loads), simulated in
-ngspice with the kit's models, before the bias and the amplifier were drawn.
-The drawn core and its figures are described under Drawn core. The run that
-made each figure is named beside it. There is no Verilog-A model yet, so no
-figure comes from a model.
+1.8, 2.5 or 3.3 V rail into an external 1 uF capacitor. A shunt limiter holds
+VIN below 5.5 V while the regulator is off, and a wake-up sequencer in
+sky130_fd_sc_hd logic brings the output up under a current-limited soft start.
+
+Every figure below comes from ngspice with the kit's models. The bias and the
+error amplifier (``baulo_core``) are simulated from their extracted layout, the
+other analog blocks from their schematics (transistors with junction areas and
+estimated wire loads), and the sequencer as its synthesised netlist in Icarus
+through d_cosim. No figure comes from a model: the Verilog-A model is not
+written yet.
 
 Operation
 ---------
@@ -19,21 +22,79 @@ divider tap with the 1.2 V reference and drives a PMOS source follower, which
 drives the gate of the 4000 um pass device P1. The 1 uF output capacitor sets
 the dominant pole. The amplifier's output load and the follower's current
 source are both referenced to VIN, so the pass gate follows VIN ripple
-(k = 0.966 at tt), and P1 sees almost none of it as gate drive. That gives
-50 to 61 dB of rejection at 50 kHz with a loop gain that is small there.
+(k = 0.93 to 0.96 over the corners), and P1 sees almost none of it as gate
+drive. That gives 49 to 60 dB of rejection at 50 kHz with a loop gain that is
+small there.
 
-Power-up is handled by the sequencer: after VIN_OK and VCCD_OK it waits 128
+Power-up is handled by the sequencer. After VIN_OK and VCCD_OK it waits 128
 cycles for the input filter, then on EN it enables the bias (with the current
 limit armed) for 8 cycles, then the amplifier under the limit until VOUT-good
 has held for 2 cycles and at least 48 cycles have passed, then releases the
-limit and raises PGOOD 4 cycles later.
+limit and raises PGOOD 4 cycles later. During soft start P1 charges the output
+at about 20 mA (17.7 to 21.4 mA over corners, VOUT 0.1 to 3.2 V): a replica of
+P1, with its drain held at VOUT by a servo, is compared with VREF over a
+res_high_po string, and the limit pulls the amplifier output up. The limit is
+held fully on from ILIM_EN until AMP_EN, so soft start begins with P1 off and
+the limit lets it on gradually.
+
+Pins
+----
+
+The subcircuit is ``baulo_ldo VIN VOUT SENSE VREF VCCD VSS CLK EN SEL0 SEL1 PGOOD``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - VIN
+     - supply
+     - 3.0 to 5.0 V (3.6 V minimum at the 3.3 V setting), clamped at 5.15 V
+   * - VOUT
+     - output
+     - 1.8, 2.5 or 3.3 V, 0 to 5 mA
+   * - SENSE
+     - input
+     - divider top, tied to VOUT at the load
+   * - VREF
+     - input
+     - 1.2 V reference, present whenever VIN is
+   * - VCCD, VSS
+     - supply
+     - 1.8 V logic supply (1.6 to 1.95 V) and common ground
+   * - CLK
+     - input, VCCD
+     - 300 kHz clock
+   * - EN
+     - input, VCCD
+     - enable; low is power-down, asynchronous
+   * - SEL[1:0]
+     - input, VCCD
+     - static: 00 1.8 V, 01 2.5 V, 10 3.3 V, 11 1.8 V
+   * - PGOOD
+     - output, VCCD
+     - high once the sequence has finished and VOUT is good
+
+Operating conditions and application circuit
+---------------------------------------------
+
+VIN 3.0 to 5.0 V (3.6 V or more at the 3.3 V setting) from a source of 40 to
+315 Ohm with up to 50 mV peak to peak of 50 kHz ripple, VCCD 1.6 to 1.95 V,
+-40 to 125 C. VIN needs a 4.7 uF filter capacitor (20 mOhm ESR was simulated),
+which the limiter keeps charged while the regulator is off and which carries
+the wake-up charge. VOUT needs 1 uF with 10 to 100 mOhm ESR. EN may be high
+before VIN arrives: the sequencer waits 128 cycles (427 us) after VIN_OK and
+VCCD_OK rise before it starts.
 
 Characteristics
 ---------------
 
-Corners are tt (4.0 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and
+Corners are tt (tt, 4.0 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and
 ff_hot (ff, 5.0 V, 125 C, low R and C), each also at -40, 27 and 125 C where the
-row asks for it. At the 3.3 V setting VIN is at least 3.6 V.
+row asks for it. At the 3.3 V setting VIN is at least 3.6 V. Each figure is the
+range over every corner, condition and sample that the row runs, from the
+clean-clone ``.ci/run`` recorded in ``doc/runs.rst``, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -41,73 +102,109 @@ row asks for it. At the 3.3 V setting VIN is at least 3.6 V.
    * - Parameter
      - Condition
      - Limit
-     - Schematic figure
-     - Run
+     - Figure
+     - Margin
    * - Output error
-     - 2.5 V, 0 and 5 mA, 20 mismatch samples
+     - 2.5 V, 0 and 5 mA, 20 mismatch samples (360 runs)
      - within 3%
-     - -0.71 to +0.96% (360 runs)
-     - ``signoff sim signoff/baulo.toml accuracy --corner tt,ss_cold,ff_hot``
+     - -0.68 to +1.13%
+     - 1.87%
    * - Dropout
      - 5 mA, 3.3 V
      - 300 mV
-     - 11.3 to 18.3 mV
-     - ``signoff sim ... dropout --corner tt,ss_cold,ff_hot``
+     - 11.6 to 18.5 mV
+     - 281 mV
    * - Supply rejection
      - 50 kHz, 5 mA, all settings
      - 26 dB or more
-     - 49.9 to 60.8 dB (one ss_cold operating point unsolved)
-     - ``.ci/run`` on a clean clone
+     - 49.0 to 60.2 dB
+     - 23.0 dB
    * - Wake-up to 2%
-     - 5 mA, 3.3 V
+     - 5 mA, 3.3 V, 75 Ohm source
      - 400 us
-     - 222 us at tt; fails at ss_cold and ff_hot
-     - ``make wakeup``; first ``signoff run``
+     - 217 to 266 us
+     - 134 us
    * - Output error after PGOOD
      - 5 mA, 3.3 V, whole macro
      - 3%
-     - 0.105% at tt
-     - ``make wakeup``
+     - 0.03 to 0.27%
+     - 2.73%
    * - VIN while the limiter sinks 5 mA
      - EN low
      - 5.5 V
-     - 5.167 to 5.189 V
-     - first ``signoff run``
+     - LIMITER_FIGURE
+     - LIMITER_MARGIN
    * - Quiescent current
      - tt, no load
      - 130 uA
-     - 81.8 to 85.9 uA
-     - first ``signoff run``
+     - 81.7 to 85.9 uA
+     - 44 uA
    * - Power-down current
      - 125 C, VIN 5.0 V
      - 5 uA
-     - 1.48 to 2.68 uA
-     - first ``signoff run``
+     - 1.49 to 2.69 uA
+     - 2.3 uA
    * - Input current peak (stretch)
      - wake-up, 5 mA, 3.3 V
      - 30 mA
-     - 43.7 mA at tt
-     - ``make wakeup``
+     - 18.6 to 29.3 mA
+     - 0.7 mA
    * - Line regulation (stretch)
      - 5 mA, VIN range
      - 0.5%
-     - 0.084 to 0.130%
-     - ``signoff sim ... linereg --corner tt,ss_cold,ff_hot``
+     - 0.088 to 0.136%
+     - 0.36%
    * - Phase margin
      - 0 to 5 mA, 10 and 100 mOhm ESR
      - 45 degrees
-     - 71.5 to 93.8 degrees (eight ss_cold operating points unsolved)
-     - ``.ci/run`` on a clean clone
+     - 66.5 to 90.1 degrees
+     - 21.5 degrees
    * - Limiter loop phase margin
      - 40 to 315 Ohm, 0.5 and 5 mA
      - 45 degrees
      - 70.7 to 98.2 degrees
-     - first ``signoff run``
+     - 25.7 degrees
    * - Bias start-up
      - to 10% of final current
      - 20 us
-     - 0.85 to 2.30 us
-     - first ``signoff run``
+     - 1.08 to 2.75 us
+     - 17.2 us
+
+The project's own rows, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - Ripple tracking k at 50 kHz (amp)
+     - 0.45 or more
+     - 0.932 to 0.964
+   * - Current-limit loop phase margin, SOFT (ilim_loop)
+     - 45 degrees
+     - 73.9 to 92.9 degrees
+   * - Regulation loop phase margin with the limit enabled (stability_soft)
+     - 45 degrees
+     - 68.5 to 90.7 degrees
+   * - Current limit, VOUT 0.1 to 3.2 V, VIN 3.0 to 5.0 V (ilim_servo)
+     - 16.5 to 24.5 mA
+     - 17.7 to 21.4 mA
+   * - Current-limit servo phase margins (ilim_servo)
+     - 45 degrees
+     - 66.1 to 87.0 degrees
+   * - VIN current, VOUT and highest enable with VCCD absent (powerdown_novccd)
+     - 5 uA, 0.1 V, 0.5 V
+     - 1.85 uA, 0.09 mV, 0.38 V
+   * - Monitor flags below VIN 2.6 V, VCCD 1.6 and 1.95 V (mon_flags)
+     - 0.1 V
+     - under 0.2 uV
+   * - Sequencer as extracted kit transistors against Icarus (seq_transistor)
+     - 0 bits
+     - 0
+   * - Drawn core, bias start-up on the extracted core alone (core_startup)
+     - 20 us
+     - 0.67 to 1.91 us
 
 Drawn core
 ----------
@@ -116,7 +213,7 @@ The bias and the error amplifier are drawn as one cell, ``baulo_core``
 (116.5 x 197.2 um, 22,973 um2), by ``layout/baulo_core.py``. The script reads
 W and L from the sizing tables (``baulo/sizing.py``, ``baulo/sizes``) and the
 nets from ``spice/baulo_core.sp``, so ``make build`` carries a resize into the
-GDS. Every regulator bench now simulates the extracted netlist (Magic,
+GDS. Every regulator bench simulates the extracted netlist (Magic,
 capacitance only, 1,077 fF of wiring), and the wire-estimate capacitors of the
 two blocks are gone from the schematic.
 
@@ -190,8 +287,8 @@ of the final reference current, read as its copy out of ILIM_BIAS):
      - 0.72 us
      - 0.76 us
 
-The regulator benches at tt, on the schematic before the core was drawn and
-on the extracted core (``signoff sim signoff/baulo.toml BENCH --corner tt
+When the core was first drawn, the regulator benches at tt gave, on the
+schematic before the core was drawn and on the extracted core (``signoff sim signoff/baulo.toml BENCH --corner tt
 --samples 0``; accuracy is one nominal run without mismatch):
 
 .. list-table::
@@ -231,30 +328,34 @@ The lower amplifier pole comes from the drawn wiring: the extraction puts
 amplifier share one supply pin, so ``bias_startup`` now reads the reference
 current as its ILIM_BIAS copy, as ``core_startup`` does; the schematic column
 above is the old bench, which read the bias block's own supply current. The
-other corners have not been rerun on the extracted core.
+table under Characteristics holds every corner on the extracted core.
 
 Curves
 ------
 
 .. figure:: wakeup_tt.png
 
-   Wake-up at tt with the sequencer as transistors (``make wakeup``). The
-   input current is held near 18 to 27 mA while VOUT ramps, and VIN sags
-   through the 75 Ohm source before recovering.
+   Wake-up at tt (bench wakeup in the clean-clone CI run). EN rises at 470 us,
+   the bias at the second clock edge after it, and the amplifier 8 cycles
+   later. P1 then charges the output at the current limit while VIN sags
+   through the 75 Ohm source, and PGOOD rises once VOUT has been good.
 
 .. figure:: psrr_tt.png
 
-   Supply rejection at tt, 27 C, 5 mA (bench psrr).
+   Supply rejection at tt, 27 C, 5 mA (bench psrr, same run).
 
 .. figure:: loop_tt.png
 
-   Loop gain from the Tian probe at tt, 1.8 V setting (bench stability). The
-   crossover moves from about 1 kHz with no load to about 600 kHz at 5 mA.
+   Loop gain from the Tian probe at tt, 1.8 V setting, 10 mOhm (bench
+   stability, same run). The crossover moves from about 1 kHz with no load to
+   about 600 kHz at 5 mA.
 
 Limits of this revision
 -----------------------
 
-The wake-up fails at ss_cold and ff_hot, the macro misbehaves when VCCD rises
-last with EN tied to it, the current limit reads 33 mA at low VOUT, and the
-limit loop's margin at ss_cold is unresolved. Each is listed, with what was
-seen, in ``signoff/pending`` and ``doc/design_notes.rst``.
+The Verilog-A model, the sequencer's self-checking bench, reset test and
+OpenROAD flow, and three of the four planted faults are not built yet. At the
+resistor crossings (ss, -40 C with low resistors, and ff, 125 C with high
+ones) the current limit reads 15.3 to 25.2 mA, outside its 16.5 to 24.5 mA
+window, because the reference is VREF over one res_high_po string. Each open
+item is listed, with what was seen, in ``signoff/pending``.

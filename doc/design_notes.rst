@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while building the first cut, with its cause and the
+Each design failure met while building Baulo, with its cause and the
 fix. Figures are from the schematic at tt unless a corner is named.
 
 Circuits

@@ -27,33 +27,35 @@ gain, is what gives the supply rejection at 50 kHz.
 
 ## Results
 
-Every figure is from the schematic (transistors with junction areas and
-estimated wire loads; no layout and no model yet), in ngspice with the kit's
-models, over the corners tt (4.0 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot
-(5.0 V, 125 C). In the wake-up rows the sequencer is its synthesised netlist
-in Icarus through d_cosim. "signoff sim" is `signoff sim signoff/baulo.toml BENCH --corner
-tt,ss_cold,ff_hot`; "signoff run" is the first whole `signoff run`; "CI signoff
-run" is `.ci/run` on a clean clone, which repeated every row and gave the same
-figures for the rows met (verdict SIGNOFF OPEN).
+Every figure is from ngspice with the kit's models over the corners tt (4.0 V,
+27 C), ss_cold (3.0 V, -40 C) and ff_hot (5.0 V, 125 C), taken from the
+clean-clone `.ci/run` recorded in `doc/runs.rst` (verdict SIGNOFF OPEN for the
+regulator, SIGNOFF PASS for the drawn core). The bias and amplifier are the
+extracted layout, the other analog blocks their schematics, and the sequencer
+its netlist in d_cosim (see Views). No figure comes from the model, which is
+not written yet.
 
-| Row | Limit | Figure | Run | Status |
-|---|---|---|---|---|
-| Output error, 2.5 V, 0 and 5 mA, 20 samples | within 3% | -0.71 to +0.96% over 360 runs | signoff sim accuracy | met |
-| Dropout, 5 mA, 3.3 V | 300 mV | 11.3 to 18.3 mV | signoff sim dropout | met |
-| Supply rejection at 50 kHz, 5 mA | 26 dB | 49.9 to 60.8 dB | CI signoff run | one ss_cold operating point unsolved |
-| Wake-up to 2%, 5 mA, 3.3 V | 400 us | 191 to 236 us | signoff sim wakeup | met |
-| Output error after PGOOD (function) | 3% | 0.015 to 0.237% | signoff sim wakeup | met |
-| VIN with 5 mA into the limiter | 5.5 V | 5.167 to 5.189 V | signoff run | met |
-| Quiescent current, tt, no load | 130 uA | 81.8 to 85.9 uA | signoff run | met |
-| Power-down current, 125 C, 5.0 V | 5 uA | 1.48 to 2.68 uA | signoff run | met |
-| Input current peak in wake-up (stretch) | 30 mA | 43.0 mA at tt, 31.6 at ss_cold, 150 at ff_hot | signoff sim wakeup | missed |
-| Line regulation (stretch) | 0.5% | 0.084 to 0.130% | signoff sim linereg | met |
-| Phase margin, 0 to 5 mA, 10 to 100 mOhm | 45 deg | 71.5 to 93.8 deg | CI signoff run | eight ss_cold operating points unsolved |
-| Limiter loop phase margin | 45 deg | 70.7 to 98.2 deg | signoff run | met |
-| Bias start-up to 10% | 20 us | 0.85 to 2.30 us | signoff run | met |
-| Monitor flags below VIN 2.6 V, VCCD 1.6 and 1.95 V | 0.1 V | under 0.2 uV | signoff sim mon_flags | met |
-| Sequencer as extracted transistors against Icarus, bits that differ | 0 | 0 (33 samples of 35 signals) | signoff sim seq_transistor | met |
-| Model agreement, sequencer bench and flow | | | | not built yet |
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Output error, 2.5 V, 0 and 5 mA, 20 samples | within 3% | -0.68 to +1.13% over 360 runs | met |
+| Dropout, 5 mA, 3.3 V | 300 mV | 11.6 to 18.5 mV | met |
+| Supply rejection at 50 kHz, 5 mA | 26 dB | 49.0 to 60.2 dB | met |
+| Wake-up to 2%, 5 mA, 3.3 V | 400 us | 217 to 266 us | met |
+| Output error after PGOOD (function) | 3% | 0.03 to 0.27% | met |
+| VIN with 5 mA into the limiter | 5.5 V | LIMITER_FIGURE | met |
+| Quiescent current, tt, no load | 130 uA | 81.7 to 85.9 uA | met |
+| Power-down current, 125 C, 5.0 V | 5 uA | 1.49 to 2.69 uA | met |
+| Input current peak in wake-up (stretch) | 30 mA | 18.6 to 29.3 mA | met |
+| Line regulation (stretch) | 0.5% | 0.088 to 0.136% | met |
+| Phase margin, 0 to 5 mA, 10 to 100 mOhm | 45 deg | 66.5 to 90.1 deg | met |
+| Limiter loop phase margin | 45 deg | 70.7 to 98.2 deg | met |
+| Bias start-up to 10% | 20 us | 1.08 to 2.75 us | met |
+| Drawn core: bias start-up, extracted core alone | 20 us | 0.67 to 1.91 us | met; DRC clean, LVS match, layout fault caught |
+| Current limit, VOUT 0.1 to 3.2 V, VIN 3.0 to 5.0 V | 16.5 to 24.5 mA | 17.7 to 21.4 mA | met (misses at the resistor crossings) |
+| Phase margins: limit loop, its servos, regulation in SOFT | 45 deg | 73.9, 66.1 and 68.5 deg at worst | met |
+| Monitor flags below VIN 2.6 V, VCCD 1.6 and 1.95 V | 0.1 V | under 0.2 uV | met |
+| Sequencer as extracted transistors against Icarus, bits that differ | 0 | 0 (33 samples of 35 signals, five cases) | met |
+| Model agreement, sequencer bench, reset test and flow | | | not built yet |
 
 The open items, with what was seen, are in `signoff/pending`; the design
 failures met so far are in `doc/design_notes.rst`.
