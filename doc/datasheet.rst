@@ -132,8 +132,8 @@ clean-clone ``.ci/run`` recorded in ``doc/runs.rst``, with the core extracted.
    * - VIN while the limiter sinks 5 mA
      - EN low
      - 5.5 V
-     - LIMITER_FIGURE
-     - LIMITER_MARGIN
+     - 5.167 to 5.189 V
+     - 0.31 V
    * - Quiescent current
      - tt, no load
      - 130 uA

@@ -30,8 +30,12 @@ Run times
        the limiter at ss_cold, -40 C fell back to a transient operating
        point; its starting guess was mended in bcfe97f.
    * - ``.ci/run`` on a clean clone, commit bcfe97f
-     - CI3_TIME
-     - CI3_NOTE
+     - 1985 s, passed
+     - Verdicts SIGNOFF OPEN (regulator, only the model and sequencer-bench
+       rows open) and SIGNOFF PASS (drawn core); 93 tests passed. Every row
+       gave the same figure as in the run above, and the limiter row is met.
+       From 05:03 on, case reruns with up to three workers shared the
+       machine with the last benches (``seq_transistor``).
    * - Wake-up, one corner, sequencer in d_cosim
      - 95 s CPU (tt), 91 s (ff_hot)
      - The first cut's transistor sequencer took about 1100 s at tt.
@@ -58,10 +62,13 @@ Cases
      - Result
    * - R1 headroom, ss_cold, VIN 2.975 V, 5 mA, schematic core
      - ``make headroom``
-     - HEADROOM_RESULT
+     - Smallest VDS - VDSAT 89.7 mV (1.8 V) and 89.1 mV (2.5 V), both on the
+       amplifier's output sink, against 50 mV.
    * - R3 wake-up at ss_cold with a 315 Ohm source
      - ``make wakeup-315``
-     - W315_RESULT
+     - Settles in 250 us with VOUT 0.097% from the setting after PGOOD;
+       input peak 19.1 mA, VIN minimum 4.25 V. The first cut's limit gave
+       67.3 mA there.
    * - R4, VIN ramp with VCCD absent, 10 ms
      - ``make powerdown-slow``
      - 1.44 uA (-40 C) and 1.85 uA (125 C) 2 ms after the ramp, VOUT under
@@ -88,10 +95,14 @@ Cases
        since.
    * - S3, VCCD rising with VIN present and EN tied to VCCD, tt
      - ``make wakeup-vccd``
-     - VCCD_RESULT
+     - The sequence waits for the settle count and PGOOD rises; settle
+       669 us from EN, 0.124% after PGOOD, input peak 20.3 mA, no sequencer
+       output unknown. The first cut's transistor sequencer gave 749 mA.
    * - C1, VIN held at 0 V for 1 ms with VCCD and EN high, then ramped, tt
      - ``make wakeup-vin-late``
-     - VINLATE_RESULT
+     - While VIN is held at 0 V every flag, enable and PGOOD stays under
+       8 nV; after the ramp PGOOD rises with VOUT 0.144% from the setting,
+       input peak 20.1 mA.
    * - C1, VIN lost in GOOD for 1.5 ms, tt
      - ``make wakeup-vin-drop``
      - PGOOD falls at 0.930 ms as VIN reaches 0.03 V, no sequencer output is
@@ -113,4 +124,13 @@ Cases
        setting)
      - ``signoff sim`` with a scratch configuration (not committed) that adds
        the three corners to ``signoff/baulo.toml``
-     - CROSSING_RESULT
+     - Run once at the end of this revision, with up to three workers. Met
+       at all three: supply rejection 48.9 to 57.4 dB (all 27 runs solve),
+       phase margin 66.2 to 90.5 degrees (54 runs), limiter clamp 5.167 to
+       5.187 V, limiter loop 73.8 to 98.2 degrees, power-down 1.90 to
+       2.69 uA, bias start-up 2.28 to 2.59 us, k 0.936 to 0.953, limit loop
+       77.8 to 92.3 degrees, limit servos 71.6 to 86.9 degrees, monitor flags
+       under 0.2 uV. Missed: the current limit reads 15.3 to 25.2 mA, with 15
+       of 36 points outside 16.5 to 24.5 mA (low at ff with high resistors,
+       up to 25.2 mA at ss with low resistors, VIN 5.0 V, VOUT 0.1 V). Listed
+       as ``crossing_current_limit`` in ``signoff/pending``.

@@ -42,7 +42,7 @@ not written yet.
 | Supply rejection at 50 kHz, 5 mA | 26 dB | 49.0 to 60.2 dB | met |
 | Wake-up to 2%, 5 mA, 3.3 V | 400 us | 217 to 266 us | met |
 | Output error after PGOOD (function) | 3% | 0.03 to 0.27% | met |
-| VIN with 5 mA into the limiter | 5.5 V | LIMITER_FIGURE | met |
+| VIN with 5 mA into the limiter | 5.5 V | 5.167 to 5.189 V | met |
 | Quiescent current, tt, no load | 130 uA | 81.7 to 85.9 uA | met |
 | Power-down current, 125 C, 5.0 V | 5 uA | 1.49 to 2.69 uA | met |
 | Input current peak in wake-up (stretch) | 30 mA | 18.6 to 29.3 mA | met |
