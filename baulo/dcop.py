@@ -139,17 +139,14 @@ def dropout_checked(folder, raw, setting):
     pin sits a few mV below the source setting by the source resistance.
     """
     vectors = rawdata.load(raw, ["time", "v(vin)", "v(vout)"])
-    figure = dropout.dropout_mv(vectors["v(vin)"], vectors["v(vout)"])
-    order = np.argsort(vectors["v(vin)"], kind="stable")
-    reference = np.interp(dropout.REFERENCE_VIN, vectors["v(vin)"][order], vectors["v(vout)"][order])
-    vin_dropout = (1 - dropout.DROP) * reference + figure / 1e3
+    vin_dropout, vout_dropout = dropout.dropout_point(vectors["v(vin)"], vectors["v(vout)"])
     time = crossing_time(vectors["time"], vectors["v(vin)"], vin_dropout)
     state = state_at(raw, time)
     op = solve(folder, state, {"startup": 0, "vpin_dc": f"{vin_dropout:.6g}"},
                {"vout": "v(vout)", "vin": "v(vin)"}, "dropout")
     check_settled(op["vin"] - op["vout"], state["v(vin)"] - state["v(vout)"], setting,
                   f"dropout point, VIN {vin_dropout:.4f} V (compared on VIN - VOUT)")
-    return {"dropout_mv": figure}
+    return {"dropout_mv": (vin_dropout - vout_dropout) * 1e3}
 
 
 def main(argv=None):

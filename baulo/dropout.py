@@ -11,8 +11,8 @@ REFERENCE_VIN = 5.0
 DROP = 0.01
 
 
-def dropout_mv(vin, vout, reference_vin=REFERENCE_VIN, drop=DROP):
-    """Return VIN - VOUT in mV at the highest VIN where VOUT is drop below its value at reference_vin."""
+def dropout_point(vin, vout, reference_vin=REFERENCE_VIN, drop=DROP):
+    """Return (VIN, VOUT) at the highest VIN where VOUT is drop below its value at reference_vin."""
     vin = np.asarray(vin, dtype=float)
     vout = np.asarray(vout, dtype=float)
     order = np.argsort(vin, kind="stable")
@@ -37,9 +37,15 @@ def dropout_mv(vin, vout, reference_vin=REFERENCE_VIN, drop=DROP):
             upper_vin, lower_vin = steps_vin[index - 1], steps_vin[index]
             upper_vout, lower_vout = steps_vout[index - 1], steps_vout[index]
             crossing = lower_vin + (threshold - lower_vout) * (upper_vin - lower_vin) / (upper_vout - lower_vout)
-            return (crossing - threshold) * 1e3
+            return crossing, threshold
     raise MeasurementError(
         f"VOUT never falls {drop * 100:g}% below {reference:g} V; extend the sweep below {vin[0]:g} V")
+
+
+def dropout_mv(vin, vout, reference_vin=REFERENCE_VIN, drop=DROP):
+    """Return VIN - VOUT in mV at the dropout point."""
+    crossing, threshold = dropout_point(vin, vout, reference_vin, drop)
+    return (crossing - threshold) * 1e3
 
 
 def measure(path):

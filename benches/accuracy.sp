@@ -8,14 +8,12 @@ Baulo accuracy: output error at the 2.5 V setting, untrimmed
 .csparam vset={vset}
 .csparam iload={iload}
 
-* A start-up from 0 V reaches the DC state: Newton from scratch fails on some
-* mismatch samples with the kit's models. The supply rises in 200 us, and the
-* post step solves the .op from every node's value at 2 ms (startup=0 turns the
-* ramp off) and fails if the two differ by more than 0.05% of the setting.
+* A start-up transient reaches the DC state: Newton from scratch fails on some
+* mismatch samples with the kit's models. The supply rises from 0.6 V in 200 us
+* (the start-up bench says why not from 0 V), and the post step solves the .op
+* from every node's value at 2 ms (startup=0 turns the ramp off) and fails if
+* the two differ by more than 0.05% of the setting.
 .param startup=1
-* The supply ramps from 0.6 V, below every threshold of the 5 V devices, and not
-* from 0 V: within a few hundred mV of 0 V the extracted core's subthreshold nodes
-* took ngspice to sub-ns steps at ff_hot (9,400 points in the first 20 us).
 Xrig vin vout vout baulo_rig vset={vset} vpin={vdd} iload={iload} ripple=0 tramp={startup*200u} vstart=0.6
 + vccd={vccd} vref={vref}
 

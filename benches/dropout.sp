@@ -4,7 +4,8 @@ Baulo dropout at 5 mA, 3.3 V setting
 .include benches/lib/rig.sp
 .include spice/baulo_analog.sp
 
-* The supply rises from 0 V in 200 us and the input filter settles by 2.5 ms, then the
+* The supply rises from 0.6 V in 200 us (the start-up bench says why not from
+* 0 V) and the input filter settles by 2.5 ms, then the
 * pin falls from 5.08 V to about 2.9 V over 4 ms (the source by 2.4 V). A .dc
 * sweep of the whole loop needs gmin stepping at most points with the kit's
 * models, and a point that falls back to a transient operating point is not a
@@ -17,9 +18,6 @@ Baulo dropout at 5 mA, 3.3 V setting
 .param vset=3.3
 .param startup=1
 .param vpin_dc=5.08
-* The supply ramps from 0.6 V, below every threshold of the 5 V devices, and not
-* from 0 V: within a few hundred mV of 0 V the extracted core's subthreshold nodes
-* took ngspice to sub-ns steps at ff_hot (9,400 points in the first 20 us).
 Xrig vin vout vout baulo_rig vset={vset} vpin={vpin_dc} iload=5m ripple=0 tramp={startup*200u} vstart=0.6
 + tfallstart=2.5m tfall={startup*4m} vfall=2.4 vccd={vccd} vref={vref}
 

@@ -9,13 +9,10 @@ Baulo line regulation over the VIN range at 5 mA
 .param startup=1
 .param vpin_dc=5.08
 
-* Start from 0 V and a slow fall of the pin from 5.08 V, as in the dropout bench.
+* Start from 0.6 V and a slow fall of the pin from 5.08 V, as in the dropout bench.
 * The post step solves the .op at VIN 5.0 V and at the low end from the
 * transient's state at each, and fails if the two differ by more than 0.05% of
 * the setting.
-* The supply ramps from 0.6 V, below every threshold of the 5 V devices, and not
-* from 0 V: within a few hundred mV of 0 V the extracted core's subthreshold nodes
-* took ngspice to sub-ns steps at ff_hot (9,400 points in the first 20 us).
 Xrig vin vout vout baulo_rig vset={vset} vpin={vpin_dc} iload=5m ripple=0 tramp={startup*200u} vstart=0.6
 + tfallstart=2.5m tfall={startup*4m} vfall=2.4 vccd={vccd} vref={vref}
 
