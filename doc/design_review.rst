@@ -72,10 +72,9 @@ Cases of the first review
      - amp_en and ilim_en rising together at ff_hot: a pin spike near 0.25 A.
      - medium
      - ilim_en rises with bias_en, 26.7 us before amp_en.
-     - ``make wakeup-40`` (ff_hot, 40 Ohm): the pin current still reaches
-       385 mA for about 0.4 us as amp_en rises, before the limit acts, and
-       every corner's wake-up shows the same spike (306 to 403 mA). Open,
-       listed under the inrush row in ``signoff/pending``.
+     - ``make wakeup-40`` (ff_hot, 40 Ohm): input peak 26.9 mA. Before the
+       limit was held on from ILIM_EN until AMP_EN, the pin current reached
+       385 mA for about 0.4 us as amp_en rose (306 to 403 mA at 75 Ohm).
    * - R7
      - In power-down nothing parks the follower's input; P1 conducts.
      - serious

@@ -89,10 +89,9 @@ Cases
        Previous revision, 1419 s of CPU.
    * - R6, wake-up at ff_hot with a 40 Ohm source
      - ``make wakeup-40``
-     - Before the soft-start hold: settle 208 us, 0.029% after PGOOD, input
-       peak 385 mA for about 0.4 us as AMP_EN rose. The hold brought the
-       75 Ohm peak at ff_hot to 29.3 mA; the 40 Ohm case has not been rerun
-       since.
+     - Settles in 217 us with VOUT 0.028% from the setting after PGOOD;
+       input peak 26.9 mA, VIN minimum 4.64 V. Before the soft-start hold the
+       peak was 385 mA for about 0.4 us as AMP_EN rose.
    * - S3, VCCD rising with VIN present and EN tied to VCCD, tt
      - ``make wakeup-vccd``
      - The sequence waits for the settle count and PGOOD rises; settle
