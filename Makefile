@@ -60,7 +60,7 @@ build/extracted/.done: build/seq/baulo_seq.v
 	signoff extract signoff/baulo.toml -j $(EXTRACT_JOBS) --out build/signoff/extract \
 		$$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $< | sort -u) $(SEQ_OUTPUT_CELL)
 	touch $@
-build/spice/baulo_seq.spice: build/seq/baulo_seq.v build/extracted/.done baulo/seqspice.py
+build/spice/baulo_seq.spice: build/seq/baulo_seq.v build/extracted/.done baulo/seqspice.py | venv
 	mkdir -p build/spice
 	python3 baulo/seqspice.py $< $@ --cells build/extracted --ports "$(SEQ_PORTS)"
 build/seq/baulo_seq_cosim.vvp: build/seq/baulo_seq.v rtl/baulo_seq_cosim.v
@@ -73,10 +73,14 @@ check: test signoff
 test: build
 	python3 -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed in turn.
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -3,9 +3,9 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -27,6 +27,9 @@ PREROLL_CYCLES = 1000
 
 # a level shifter's input inverter on each output
 LOAD_CAPACITANCE = "10f"
+
+# cases simulated at once: one per case, so that a corner takes as long as its longest case
+CASE_WORKERS = 5
 
 # The edges set the time step; between them the step may grow to this.
 MAX_STEP = 200e-9
@@ -361,14 +364,15 @@ def mismatches(expected, actual, times, compare_from):
 # Runs
 
 def run(command, folder, log):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """Run one tool to its end; its output and its own CPU time (cases run side by side)."""
     with open(folder / log, "w") as handle:
-        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / log).read_text(errors="replace")
-    if result.returncode != 0:
-        raise CheckError(f"{command[0]} failed ({result.returncode}); see {folder / log}")
-    return text, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if process.returncode != 0:
+        raise CheckError(f"{command[0]} failed ({process.returncode}); see {folder / log}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def check_case(case, regs, netlist_v, kit, header, netlist, vccd, folder):
@@ -430,10 +434,14 @@ def main(argv=None):
                 raise CheckError(f"no case {', '.join(sorted(unknown))}")
             chosen = [case for case in chosen if case.name in args.case]
 
+        # The cases are independent runs, one single-threaded ngspice each, side by side.
+        with ThreadPoolExecutor(CASE_WORKERS) as pool:
+            futures = [pool.submit(check_case, case, regs, netlist_v, kit, header, netlist, vccd, folder)
+                       for case in chosen]
         total = 0
         samples = 0
-        for case in chosen:
-            count, compared, cpu = check_case(case, regs, netlist_v, kit, header, netlist, vccd, folder)
+        for case, future in zip(chosen, futures):
+            count, compared, cpu = future.result()
             print(f"case {case.name}: {compared} samples of {len(signals(regs))} signals, "
                   f"{count} mismatched bits, ngspice {cpu:.1f} s CPU")
             total += count

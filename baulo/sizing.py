@@ -32,6 +32,7 @@ class Sized:
     current: float
     why: str
     corner: str = "tt"
+    units: int = 1
 
 
 @dataclass
@@ -44,6 +45,7 @@ class Fixed:
     length: float
     why: str
     current: float = 0.0
+    units: int = 1
 
 
 @dataclass
@@ -58,6 +60,7 @@ class Row:
     vgs: float = float("nan")
     gain: float = float("nan")
     why: str = field(default="")
+    units: int = 1
 
 
 def table(kind, length, corner="tt", folder=TABLES):
@@ -105,10 +108,10 @@ def rows(folder=TABLES):
                     density, vgs, gain = lookup(device.kind, device.length, device.gm_id, device.corner, folder)
                     width = max(GRID * round(device.current / density / GRID), 0.42)
                     result.append(Row(module.CELL, name, device.kind, width, device.length, device.current,
-                                      device.gm_id, vgs, gain, device.why))
+                                      device.gm_id, vgs, gain, device.why, device.units))
                 else:
                     result.append(Row(module.CELL, name, device.kind, device.width, device.length,
-                                      device.current, why=device.why))
+                                      device.current, why=device.why, units=device.units))
     return result
 
 
@@ -148,9 +151,9 @@ def main():
         result = rows(args.tables)
     except (FileNotFoundError, ValueError) as error:
         sys.exit(f"sizing: {error}")
-    print(f"{'cell':<14}{'device':<10}{'kind':<6}{'W um':>9}{'L um':>7}{'I uA':>9}{'gm/ID':>7}{'VGS':>7}{'gm/gds':>8}  why")
+    print(f"{'cell':<14}{'device':<10}{'kind':<6}{'W um':>9}{'L um':>7}{'m':>4}{'I uA':>9}{'gm/ID':>7}{'VGS':>7}{'gm/gds':>8}  why")
     for row in result:
-        print(f"{row.cell:<14}{row.name:<10}{row.kind:<6}{row.width:>9.2f}{row.length:>7.2f}{row.current * 1e6:>9.2f}"
+        print(f"{row.cell:<14}{row.name:<10}{row.kind:<6}{row.width:>9.2f}{row.length:>7.2f}{row.units:>4}{row.current * 1e6:>9.2f}"
               f"{row.gm_id:>7.1f}{row.vgs:>7.3f}{row.gain:>8.1f}  {row.why}")
 
 

@@ -21,7 +21,7 @@ if abs(v(vout)/vset - 1) gt 0.05
   echo "error: VOUT $&v(vout) V is more than 5% from the setting at VIN 2.975 V"
 else
   let headroom_mv = 1e6
-  foreach device xpass.xp1_00.msky130_fd_pr__pfet_g5v0d10v5 xbuf.xmf.msky130_fd_pr__pfet_g5v0d10v5 xbuf.xmfs.msky130_fd_pr__pfet_g5v0d10v5 xcore.xea.xmsb.msky130_fd_pr__nfet_g5v0d10v5 xcore.xea.xmcb.msky130_fd_pr__nfet_g5v0d10v5 xcore.xea.xmpcb.msky130_fd_pr__pfet_g5v0d10v5
+  foreach device xpass.xp1.msky130_fd_pr__pfet_g5v0d10v5 xbuf.xmf.msky130_fd_pr__pfet_g5v0d10v5 xbuf.xmfs.msky130_fd_pr__pfet_g5v0d10v5 xcore.xea.xmsb.msky130_fd_pr__nfet_g5v0d10v5 xcore.xea.xmcb.msky130_fd_pr__nfet_g5v0d10v5 xcore.xea.xmpcb.msky130_fd_pr__pfet_g5v0d10v5
     let margin = (abs(@m.xrig.xdut.{$device}[vds]) - abs(@m.xrig.xdut.{$device}[vdsat]))*1000
     echo "margin of $device: $&margin mV"
     if margin lt headroom_mv

@@ -101,8 +101,9 @@ Pass device in four instances
    is up to four times the channel current, each instance debiased its own
    well and carried 1.3 to 1.8 times the current of the same fingers in small
    groups. No replica can follow that, and the limit read 26.8 mA (tt) and
-   30.2 mA (ff_hot) at VIN 5.0 V and VOUT 0.1 V. P1 is now 50 instances of 20
-   fingers, one per well-tap group, which is also how it will be drawn.
+   30.2 mA (ff_hot) at VIN 5.0 V and VOUT 0.1 V. P1 is now 50 groups of 20
+   fingers, one per well-tap group, which is also how it will be drawn. In
+   the netlist the group is one instance with m=50 (see "Simulation time").
 
 Current-limit servo loops
    Opened at the servo output, the replica-drain servo showed no 0 dB
@@ -226,6 +227,32 @@ Contact cuts off the 5 nm grid
 
 Simulation
 ----------
+
+Simulation time
+   The kit's g5v0d10v5 devices are subcircuits that carry their own model
+   cards, and in the whole-macro benches ngspice spent most of a run's time
+   evaluating them: P1 was 50 instances, and the current limit's reference
+   mirror, its two sinks and their mirror 60 more, each a unit repeated on the
+   same nets. Each repeated unit is now one instance with m (the repeat) and
+   mult (which the kit uses to draw the mismatch of the whole device rather
+   than of one unit). At tt a 20-unit mirror as one instance with m=20 gives
+   the same drain current to the printed digit as 20 instances, and the
+   accuracy (tt), current-limit (tt, 12 points) and headroom (ss_cold) figures
+   printed the same digits before and after. The accuracy start-up run fell from 9.2 s to 6.5 s, and
+   its operating point from 3.1 s to 2.4 s. A 20 us step after settling
+   (from 5 us) halves the start-up run again and moves VOUT by 1 uV.
+
+   The power-down case with VCCD absent took 8.7 minutes at 125 C, nearly all
+   of it in two operating points at VIN = 0 (one before the transient and the
+   transient's own), each solved by gmin stepping. With VIN and VCCD at 0 every
+   node of a discharged macro sits at 0 V, so the transient now starts from that
+   state (uic, control pins and the rig's starting guess at 0) and takes about
+   a minute. Its figures match: 1.848 uA, 0.089 mV and 0.387 V against 1.848
+   uA, 0.089 mV and 0.383 V.
+
+   The sequencer's transistor bench runs its five cases side by side, so that a
+   corner takes as long as its longest case (soft_46, 248 s of CPU at tt)
+   rather than the sum (717 s).
 
 Start-up ramps from 0 V with the extracted core
    Once the core was simulated from its extraction, a supply ramp from 0 V

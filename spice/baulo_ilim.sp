@@ -22,49 +22,11 @@ XRR0 VRS rr1 VSS sky130_fd_pr__res_high_po w=1 l=45  ; 60 k in all, 20 uA at 1.2
 XRR1 rr1 rr2 VSS sky130_fd_pr__res_high_po w=1 l=45
 XRR2 rr2 rr3 VSS sky130_fd_pr__res_high_po w=1 l=45
 XRR3 rr3 VSS VSS sky130_fd_pr__res_high_po w=1 l=45
-XPR0 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; gm/ID 10, unit of 1 uA, L 4 for its output resistance
-XPR1 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR2 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR3 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR4 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR5 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR6 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR7 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR8 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR9 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR10 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR11 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR12 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR13 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR14 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR15 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR16 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR17 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR18 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPR19 PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPR PR PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52 m=20 mult=20  ; gm/ID 10, 20 units of 1 uA, L 4 for its output resistance
 
 * 20 uA into the reference sink, its mirror held at the diodes' VSD by a cascode
 * that hands over to VOUT when VIN - VOUT falls below about 1.3 V
-XPRM0 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit, as XPR0
-XPRM1 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM2 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM3 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM4 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM5 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM6 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM7 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM8 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM9 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM10 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM11 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM12 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM13 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM14 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM15 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM16 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM17 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM18 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
-XPRM19 PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; unit
+XPRM PX PR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52 m=20 mult=20  ; 20 units, as XPR
 XPC DM PC PX VIN sky130_fd_pr__pfet_g5v0d10v5 w=23.3 l=1 ad=6.757 as=6.757 pd=47.18 ps=47.18  ; gm/ID 10, cascode, L 1 for little impact ionization
 XPCD1A PC1 PC1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; one unit, sets the mirror's VSD
 XPCD1B PC1 PC1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5.97 l=4 ad=1.7313 as=1.7313 pd=12.52 ps=12.52  ; one unit, sets the mirror's VSD
@@ -73,30 +35,12 @@ XPCS PC NBI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 
 
 * replica, its drain held at VOUT by the servo
 XREP RD GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1/1000 of P1, one finger of P1's
-XSV0 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; gm/ID 12 at 2 uA, unit of the sinks
-XSV1 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV2 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV3 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV4 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV5 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV6 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV7 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV8 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSV9 RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSV RD SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 m=10 mult=10  ; gm/ID 12 at 2 uA a unit, ten units
 XCV SG RD sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF Miller, servo crossover 1 to 8 MHz
 
 * reference sink, its drain held at VOUT by a second servo of the same design,
 * so that it carries the reference at the replica's VDS
-XSRM0 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit, as the replica sink
-XSRM1 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSRM2 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSRM3 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSRM4 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSRM5 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSRM6 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSRM7 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSRM8 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
-XSRM9 DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; unit
+XSRM DM GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 m=10 mult=10  ; ten units, as the replica sink
 XCR GR DM sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF Miller, as XCV
 
 * servo of the replica drain: complementary input pairs, their currents summed
@@ -142,7 +86,7 @@ XROFF GR ILIM_EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 
 
 * comparison of the two sink gates, one unit each
 XKV CMP SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; one unit, as a replica sink unit
-XKR CD GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; one unit, as XSRM0
+XKR CD GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68  ; one unit, as a reference sink unit
 
 XCD CD CD CDS VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10, 2 uA
 XCDM CMP CD CMS VIN sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=1 ad=0.6757 as=0.6757 pd=5.24 ps=5.24  ; gm/ID 10, 2 uA

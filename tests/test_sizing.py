@@ -42,6 +42,9 @@ def test_netlist_matches_sizing(cell):
         assert model == sizing.MODELS[row.kind], f"{path}:{name} is {model}, sizing says {row.kind}"
         assert width == pytest.approx(row.width, rel=5e-3, abs=0.011), f"{path}:{name} W {width} against {row.width}"
         assert length == pytest.approx(row.length, rel=1e-6), f"{path}:{name} L {length} against {row.length}"
+        # a repeated unit is one instance with m, and mult so that the kit draws the whole device's mismatch
+        for key in ("m", "mult"):
+            assert float(params.get(key, 1)) == row.units, f"{path}:{name} {key} {params.get(key, 1)} against {row.units} units"
         if row.kind != "res":
             missing = {"ad", "as", "pd", "ps"} - set(params)
             assert not missing, f"{path}:{name} has no {sorted(missing)}"

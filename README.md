@@ -99,7 +99,7 @@ netlist `build/seq/baulo_seq.v`.
 | Command | What it does |
 |---|---|
 | `make wakeup` | The main job: the whole macro, its sequencer in d_cosim, waking up at tt (`CORNER=ss_cold` for another corner), and `doc/wakeup_tt.png` of VIN, VOUT, EN and PGOOD. About 2 minutes at tt. |
-| `make check` | The test command: the Python tests, then `signoff run` on every configuration in `signoff/`, then the list of open items in `signoff/pending`. |
+| `make check` | The test command: the Python tests, then `signoff run` on every configuration in `signoff/` (side by side, each log printed in turn), then the list of open items in `signoff/pending`. |
 | `make build` | Everything from source: gm/ID tables, sizes, the drawn core's GDS, the synthesised sequencer with its kit cells extracted (as a SPICE subcircuit and compiled for d_cosim), and the operating-point starting guess at each corner. |
 | `make cases` | The review cases kept out of CI (headroom, 40 and 315 Ohm sources, EN high through a VIN ramp, VCCD rising last, VCCD lost in GOOD, VIN dip, VIN absent for 1 ms with EN high, VIN lost in GOOD, slow VIN ramp with VCCD absent, soft start at the limit). Their results are in `doc/runs.rst`. |
 | `make layout-png` | `doc/layout_core.png` from the drawn core. |
