@@ -41,7 +41,8 @@ layout-png: build/layout/baulo_core.gds
 # starting guess for the operating points of the analog benches, one for each corner
 nodeset: build/nodeset/analog.sp
 build/nodeset/analog.sp: $(wildcard spice/*.sp) build/layout/baulo_core.gds benches/startup_state.sp $(wildcard benches/lib/*.sp) baulo/nodeset.py | venv
-	signoff sim signoff/baulo.toml startup_state --corner tt,ss_cold,ff_hot
+	rm -rf build/nodeset/parts
+	signoff sim signoff/baulo.toml startup_state --corner tt,ss_cold,ff_hot --at ilim=0,1 --at vset=1.8,2.5,3.3
 	python3 -m baulo.nodeset --combine build/nodeset
 
 # sequencer: RTL to kit cells, then its two simulation views

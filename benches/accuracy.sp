@@ -12,16 +12,15 @@ Baulo accuracy: output error at the 2.5 V setting, untrimmed
 * mismatch samples with the kit's models. The supply rises from 0.6 V in 200 us
 * (the start-up bench says why not from 0 V), and the post step solves the .op
 * from every node's value at 2 ms (startup=0 turns the ramp off) and fails if
-* the two differ by more than 0.05% of the setting. Once the output has
-* settled the step may grow to 20 us: at tt that halves the run and moves the
-* averaged VOUT by 1 uV against a 5 us step.
+* the two differ by more than 0.05% of the setting. The step stays at 5 us:
+* at 20 us the output at no load ended up to 16 mV above its operating point.
 .param startup=1
 Xrig vin vout vout baulo_rig vset={vset} vpin={vdd} iload={iload} ripple=0 tramp={startup*200u} vstart=0.6
 + vccd={vccd} vref={vref}
 
 .control
 save all
-tran 1u 2m 1.95m 20u
+tran 1u 2m 1.95m 5u
 meas tran vout_dc avg v(vout) from=1.95m to=2m
 meas tran iin_dc avg i(v.xrig.viin) from=1.95m to=2m
 let tran_error_pct = (vout_dc/vset - 1)*100

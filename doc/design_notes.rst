@@ -210,7 +210,10 @@ Current limit at the resistor crossings (open)
    for the limit's window. The kit's other resistors that the project may use
    (generic poly, diffusion, wells, metals) also have a positive tc1 there,
    so no mix of them cancels the drift, and none touches the sheet spread.
-   The limit is not changed.
+   Two experiments in doc/runs.rst go further: with the drift cancelled
+   exactly the limit still reads 16.04 to 24.31 mA, and also centred 16.32
+   to 24.73 mA. The window needs a trimmed or external reference, so the
+   limit is not changed.
 
 Layout
 ------

@@ -133,3 +133,47 @@ Cases
        of 36 points outside 16.5 to 24.5 mA (low at ff with high resistors,
        up to 25.2 mA at ss with low resistors, VIN 5.0 V, VOUT 0.1 V). Listed
        as ``crossing_current_limit`` in ``signoff/pending``.
+
+Current limit at the resistor crossings
+---------------------------------------
+
+The limit is VREF over 60 k of res_high_po, mirrored 1000 times through the
+P1 replica. At the crossings it reads 15.3 to 25.2 mA against 16.5 to 24.5 mA.
+Three attempts are recorded. Each simulated one ran ``ilim_servo`` (12 points
+of VOUT and VIN a corner) through a scratch configuration that adds the two
+crossings (ss, -40 C, low R and C; ff, 125 C, high R and C) and, for the
+experiments, a scratch copy of ``baulo_ilim`` whose V-to-I input takes a
+behavioural source in place of VREF. None of the scratch files is committed,
+and no behavioural source is in the product.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was tried
+     - Current limit at the crossings
+   * - 1, analysis
+     - A mix of the kit's resistors that cancels res_high_po's corner and
+       temperature spread. The sheet spans 277 to 370 Ohm/sq (1.34 to 1),
+       and every resistor the project may use has a positive tc1.
+     - No mix exists. The sheet spread and res_high_po's tc1 alone span
+       1.46 to 1, against 1.48 to 1 for the window.
+   * - 2, experiment, schematic
+     - The reference's temperature drift cancelled exactly: the V-to-I input
+       at VREF (1 + 0.514e-3 (T - 27 C)), the tc1 of res_high_po.
+     - 16.04 to 24.31 mA (was 15.29 to 25.15), 6 of 24 points outside. The
+       spread left is the sheet (1.34 to 1), the process corner through the
+       replica (about 1.07 to 1) and VIN and VOUT (up to 1.07 to 1 within a
+       corner).
+   * - 3, experiment, schematic
+     - Attempt 2 with the limit also re-centred in the window (VREF scaled
+       by 1.018), at the three corners and both crossings.
+     - 16.32 to 24.73 mA, 3 of 60 points outside (ss, -40 C, low R, VIN
+       5.0 V). Even a drift-free, centred reference misses the window.
+
+Meeting the window at the crossings needs a reference that does not follow
+the absolute value of a poly resistor, that is a trimmed one or a current
+set outside the macro. The specification gives the macro neither a trim
+nor such a pin, so the case stays listed as ``crossing_current_limit``
+with its best figure from the circuit itself, 15.3 to 25.2 mA.
+

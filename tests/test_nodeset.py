@@ -1,5 +1,7 @@
 """The operating-point guess picks each node's value by the bench's setting."""
 
+import pytest
+
 from baulo import nodeset
 
 
@@ -33,3 +35,22 @@ def test_schematic_names_of_a_drawn_block():
               "v(xrig.xdut.xcore.net_42_1_162_95)": 2.0, "v(xrig.xdut.xcore.x120)": 1.0}
     assert nodeset.schematic_names(values) == {
         "v(xrig.xdut.fb)": 1.2, "v(xrig.xdut.xcore.xbias.vbn)": 0.9, "v(xrig.xdut.xcore.xea.folda)": 0.5}
+
+
+def test_end_values_round_trip_and_a_garbled_line_fails(tmp_path):
+    path = tmp_path / "tt_2.5.txt"
+    nodeset.write_values(path, {"v(xrig.xdut.fb)": 1.2, "v(xrig.xdut.gate)": 2.9})
+    assert nodeset.read_values(path) == {"v(xrig.xdut.fb)": 1.2, "v(xrig.xdut.gate)": 2.9}
+    path.write_text("v(xrig.xdut.fb)\n")
+    with pytest.raises(nodeset.rawdata.RawDataError):
+        nodeset.read_values(path)
+
+
+def test_corner_guess_needs_every_setting(tmp_path):
+    (tmp_path / "parts").mkdir()
+    for corner, _ in nodeset.CORNERS:
+        for soft in (False, True):
+            for setting in nodeset.SETTINGS[:2]:
+                nodeset.write_values(tmp_path / "parts" / nodeset.part_name(corner, soft, setting), {"v(a)": 1.0})
+    with pytest.raises(OSError):
+        nodeset.corner_files(tmp_path)
