@@ -107,8 +107,8 @@ clean-clone ``.ci/run`` recorded in ``doc/runs.rst``, with the core extracted.
    * - Output error
      - 2.5 V, 0 and 5 mA, 20 mismatch samples (360 runs)
      - within 3%
-     - -0.68 to +1.13%
-     - 1.87%
+     - -0.70 to +1.06%
+     - 1.94%
    * - Dropout
      - 5 mA, 3.3 V
      - 300 mV
@@ -195,7 +195,7 @@ The project's own rows, from the same run:
      - 66.1 to 87.0 degrees
    * - VIN current, VOUT and highest enable with VCCD absent (powerdown_novccd)
      - 5 uA, 0.1 V, 0.5 V
-     - 1.85 uA, 0.09 mV, 0.38 V
+     - 1.85 uA, 0.09 mV, 0.39 V
    * - Monitor flags below VIN 2.6 V, VCCD 1.6 and 1.95 V (mon_flags)
      - 0.1 V
      - under 0.2 uV

@@ -36,20 +36,42 @@ Run times
        gave the same figure as in the run above, and the limiter row is met.
        From 05:03 on, case reruns with up to three workers shared the
        machine with the last benches (``seq_transistor``).
+   * - ``.ci/run`` on a clean clone, commit de0767d
+     - 1306 s, failed
+     - Repeated units as one instance with m, the sequencer's five cases side
+       by side, power-down with VCCD absent from the discharged state, and the
+       accuracy step at 20 us after settling. Build 3.1 min, the regulator's
+       run 18.4 min. 29 of the 360 accuracy runs failed the .op check, all at
+       no load (VOUT up to 16 mV above its operating point), so the 20 us
+       step was taken back.
+   * - ``.ci/run`` on a clean clone, commit 0d6354c
+     - 1156 s, passed
+     - Empty HOME, shared/ beside the clone, nothing else running.
+       Verdicts SIGNOFF OPEN (regulator, only the model and sequencer-bench
+       rows open) and SIGNOFF PASS (drawn core); 95 tests passed. The
+       starting guess runs as 18 separate start-ups (49 s against 116 s),
+       and accuracy is back at a 5 us step.
    * - Wake-up, one corner, sequencer in d_cosim
      - 95 s CPU (tt), 91 s (ff_hot)
      - The first cut's transistor sequencer took about 1100 s at tt.
    * - ``seq_transistor``, one corner
-     - 630 to 690 s of ngspice CPU
-     - Five cases run one after another at reltol 1e-4.
-   * - Starting guess (``make nodeset``), three corners, RUN and SOFT
-     - 137 s
-     - 30 minutes before the start-up ramps began at 0.6 V (design notes).
+     - 717 s of ngspice CPU at tt, 248 s for the longest case
+     - Five cases side by side at reltol 1e-4; about 4 minutes of wall time
+       at tt with the machine otherwise idle. With KLU the same cases took
+       879 s, so it is not used.
+   * - ``powerdown_novccd``, tt at -40 and 125 C
+     - 54 s wall
+     - 8.7 minutes at 125 C before the run started from the discharged
+       state.
+   * - Starting guess (``make nodeset``), three corners, RUN and SOFT,
+       three settings
+     - 49 s wall
+     - 18 start-up runs side by side; 116 s as one run a corner.
 
-The aim for CI is 25 minutes, and it is missed (listed as ``ci_time`` in
-``signoff/pending``). The accuracy row's start-up transients and the two
-benches that run last (``seq_transistor`` and ``powerdown_novccd``) set the
-time.
+The aim for CI is 25 minutes, and it is met: 1156 s on a clean clone at
+0d6354c. The accuracy row's 360 start-up transients are about half of the
+regulator run's CPU, and ``seq_transistor`` (15 ngspice runs) most of the
+rest.
 
 Cases
 -----

@@ -37,7 +37,7 @@ not written yet.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Output error, 2.5 V, 0 and 5 mA, 20 samples | within 3% | -0.68 to +1.13% over 360 runs | met |
+| Output error, 2.5 V, 0 and 5 mA, 20 samples | within 3% | -0.70 to +1.06% over 360 runs | met |
 | Dropout, 5 mA, 3.3 V | 300 mV | 11.6 to 18.5 mV | met |
 | Supply rejection at 50 kHz, 5 mA | 26 dB | 49.0 to 60.2 dB | met |
 | Wake-up to 2%, 5 mA, 3.3 V | 400 us | 217 to 266 us | met |
