@@ -91,6 +91,25 @@ wakeup: build
 	signoff sim signoff/baulo.toml wakeup --corner $(CORNER)
 	python3 -m baulo.plots wakeup build/signoff/baulo.sim.wakeup/spec/wakeup/$(CORNER)/wakeup.raw -o doc/wakeup_$(CORNER).png
 
+# the datasheet's curves, from the raw files that `make check` leaves, and the limiter sweep
+RUN := build/signoff/baulo/spec
+.PHONY: curves
+curves:
+	python3 -m baulo.plots wakeup $(RUN)/wakeup/tt/wakeup.raw -o doc/wakeup_tt.png
+	python3 -m baulo.plots psrr "1.8 V=$(RUN)/psrr/tt_temp_27_vset_1.8/psrr.raw" "2.5 V=$(RUN)/psrr/tt_temp_27_vset_2.5/psrr.raw" \
+		"3.3 V=$(RUN)/psrr/tt_temp_27_vset_3.3/psrr.raw" -o doc/psrr_tt.png --title "Supply rejection at tt, 27 C, 5 mA"
+	python3 -m baulo.plots loop "no load=$(RUN)/stability/tt_esr_10m_iload_0_vset_1.8/loop.raw" \
+		"100 uA=$(RUN)/stability/tt_esr_10m_iload_100u_vset_1.8/loop.raw" "5 mA=$(RUN)/stability/tt_esr_10m_iload_5m_vset_1.8/loop.raw" \
+		-o doc/loop_tt.png --title "Loop gain at tt, 1.8 V setting, 10 mOhm ESR"
+	python3 -m baulo.plots dropout "tt 27 C=$(RUN)/dropout/tt_temp_27/dropout.raw" "ss_cold 125 C=$(RUN)/dropout/ss_cold_temp_125/dropout.raw" \
+		"ff_hot -40 C=$(RUN)/dropout/ff_hot_temp_-40/dropout.raw" -o doc/dropout.png --title "Dropout, 3.3 V setting, 5 mA, VIN falling at 0.5 V/ms"
+	python3 -m baulo.plots linereg "1.8 V=$(RUN)/linereg/tt_vset_1.8/linereg.raw" "2.5 V=$(RUN)/linereg/tt_vset_2.5/linereg.raw" \
+		"3.3 V=$(RUN)/linereg/tt_vset_3.3/linereg.raw" -o doc/linereg_tt.png --title "Line regulation at tt, 5 mA, VIN falling from 5.0 V at 0.5 V/ms"
+	signoff sim signoff/baulo.toml limiter_curve --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/curve_limiter
+	python3 -m baulo.plots limiter "tt=build/signoff/curve_limiter/spec/limiter_curve/tt/limiter_curve.raw" \
+		"ss_cold=build/signoff/curve_limiter/spec/limiter_curve/ss_cold/limiter_curve.raw" \
+		"ff_hot=build/signoff/curve_limiter/spec/limiter_curve/ff_hot/limiter_curve.raw" -o doc/limiter.png --title "Shunt limiter, enable low"
+
 clean:
 	rm -rf build
 

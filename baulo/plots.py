@@ -68,10 +68,56 @@ def loop(raws, output, title):
     _save(figure, output)
 
 
+def dropout(raws, output, title):
+    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    for label, raw in raws:
+        vectors = rawdata.load(raw, ["v(vin)", "v(vout)"])
+        axis.plot(vectors["v(vin)"], vectors["v(vout)"], label=label)
+    axis.set_xlabel("VIN (V)")
+    axis.set_ylabel("VOUT (V)")
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    _save(figure, output)
+
+
+def linereg(raws, output, title):
+    """VOUT against VIN, as its change from the value at the start of the fall (VIN 5.0 V)."""
+    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    for label, raw in raws:
+        vectors = rawdata.load(raw, ["v(vin)", "v(vout)"])
+        axis.plot(vectors["v(vin)"], (vectors["v(vout)"] - vectors["v(vout)"][0]) * 1e3, label=label)
+    axis.set_xlabel("VIN (V)")
+    axis.set_ylabel("VOUT change (mV)")
+    # the 3.3 V setting leaves regulation below about 3.35 V; that part is the dropout plot's
+    axis.set_ylim(-6, 2)
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    _save(figure, output)
+
+
+def limiter(raws, output, title):
+    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    for label, raw in raws:
+        vectors = rawdata.load(raw, ["i(i-sweep)", "v(vin)"])
+        axis.plot(vectors["i(i-sweep)"] * 1e3, vectors["v(vin)"], label=label)
+    axis.axhline(5.5, color="grey", linestyle="--")
+    axis.set_xlabel("current into VIN (mA)")
+    axis.set_ylabel("VIN (V)")
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    _save(figure, output)
+
+
+KINDS = {"psrr": psrr, "loop": loop, "dropout": dropout, "linereg": linereg, "limiter": limiter}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["wakeup", "psrr", "loop"])
-    parser.add_argument("raw", nargs="+", help="raw file, or LABEL=RAW for the curves of psrr and loop")
+    parser.add_argument("kind", choices=["wakeup", *KINDS])
+    parser.add_argument("raw", nargs="+", help="raw file, or LABEL=RAW for each curve of the other kinds")
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--title", default="Wake-up, 3.3 V setting, 5 mA, schematic")
     args = parser.parse_args(argv)
@@ -79,10 +125,8 @@ def main(argv=None):
     try:
         if args.kind == "wakeup":
             wakeup(curves[0][1], args.output, args.title)
-        elif args.kind == "psrr":
-            psrr(curves, args.output, args.title)
         else:
-            loop(curves, args.output, args.title)
+            KINDS[args.kind](curves, args.output, args.title)
     except rawdata.MeasurementError as error:
         sys.exit(f"plots: {error}")
 
