@@ -55,7 +55,8 @@ not written yet.
 | Phase margins: limit loop, its servos, regulation in SOFT | 45 deg | 73.9, 66.1 and 68.5 deg at worst | met |
 | Monitor flags below VIN 2.6 V, VCCD 1.6 and 1.95 V | 0.1 V | under 0.2 uV | met |
 | Sequencer as extracted transistors against Icarus, bits that differ | 0 | 0 (33 samples of 35 signals, five cases) | met |
-| Model agreement, sequencer bench, reset test and flow | | | not built yet |
+| Sequencer bench in Icarus (RTL and netlist): failed checks, unknown outputs after reset | 0, 0 | 0, 0 (`signoff sim ... seq_bench`, not yet from a CI run) | met |
+| Model agreement and flow | | | not built yet |
 
 The open items, with what was seen, are in `signoff/pending`; the design
 failures met so far are in `doc/design_notes.rst`.
@@ -103,6 +104,7 @@ netlist `build/seq/baulo_seq.v`.
 | `make build` | Everything from source: gm/ID tables, sizes, the drawn core's GDS, the synthesised sequencer with its kit cells extracted (as a SPICE subcircuit and compiled for d_cosim), and the operating-point starting guess at each corner. |
 | `make cases` | The review cases kept out of CI (headroom, 40 and 315 Ohm sources, EN high through a VIN ramp, VCCD rising last, VCCD lost in GOOD, VIN dip, VIN absent for 1 ms with EN high, VIN lost in GOOD, slow VIN ramp with VCCD absent, soft start at the limit). Their results are in `doc/runs.rst`. |
 | `make layout-png` | `doc/layout_core.png` from the drawn core. |
+| `python3 -m baulo.seqbench --netlist build/seq/baulo_seq.v` | The sequencer's self-checking testbench and reset test in Icarus (`tb/`), on the RTL and on the synthesised netlist, about 20 s; `signoff sim signoff/baulo.toml seq_bench` runs it as the bench of its rows. The checks are listed in `doc/sequencer.rst`. |
 
 CI runs `.ci/run`, which makes a virtual environment from `requirements.txt`,
 runs `make build` and then `make check`.
@@ -122,4 +124,5 @@ runs `make build` and then `make check`.
 - `doc/datasheet.rst`: figures and curves.
 - `doc/design_review.rst`: the cases found in reviewing the plan and what covers them.
 - `doc/design_notes.rst`: design failures met, with cause and fix.
+- `doc/sequencer.rst`: the sequencer's testbench, reset test and their checks.
 - `doc/runs.rst`: recorded case runs and run times.
