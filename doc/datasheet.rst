@@ -350,6 +350,24 @@ Curves
    stability, same run). The crossover moves from about 1 kHz with no load to
    about 600 kHz at 5 mA.
 
+.. figure:: dropout.png
+
+   VOUT against VIN at the 3.3 V setting and 5 mA, with VIN falling at
+   0.5 V/ms (bench dropout, same run). The row's figure is read where VOUT is
+   1% below its value at 5.0 V, and its operating point is solved there.
+
+.. figure:: linereg_tt.png
+
+   Change of VOUT from its value at VIN 5.0 V at tt, 5 mA (bench linereg, same
+   run). The curve is the falling-VIN transient, so the output capacitor's
+   0.5 mA is in it; the row's figure comes from operating points at both
+   ends. The 3.3 V setting leaves regulation near 3.35 V.
+
+.. figure:: limiter.png
+
+   VIN against the current forced into the pin with the regulator off (bench
+   limiter_curve, ``make curves``).
+
 Limits of this revision
 -----------------------
 
