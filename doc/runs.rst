@@ -4,9 +4,7 @@ Recorded runs
 Runs kept out of CI, and the run times that set the CI budget, on this
 project's 8-core machine. Unless a row says otherwise, a figure comes from the
 current revision with the core extracted, the other analog blocks as
-schematics and the sequencer in d_cosim. Rows marked "previous revision" were
-run before the current limit's replica servo, its soft-start hold and the
-drawn core were merged, and have not been rerun since.
+schematics and the sequencer in d_cosim.
 
 Run times
 ---------
@@ -93,8 +91,9 @@ Cases
        67.3 mA there.
    * - R4, VIN ramp with VCCD absent, 10 ms
      - ``make powerdown-slow``
-     - 1.44 uA (-40 C) and 1.85 uA (125 C) 2 ms after the ramp, VOUT under
-       0.2 mV, highest enable 0.30 V. Previous revision.
+     - 1.44 uA (-40 C) and 1.86 uA (125 C) 2 ms after the ramp, VOUT under
+       0.13 mV, highest enable 0.23 V (-40 C). Rerun at 0d6354c, from the
+       discharged state.
    * - R4, VCCD lost in GOOD at 900 us, tt
      - ``make wakeup-vccd-drop``
      - PGOOD high and VOUT 3.296 V before the drop. Afterwards every shifted
@@ -102,13 +101,17 @@ Cases
        the VIN current is 1.4 uA.
    * - R5 and S2, EN high while VIN rises over 1 ms, 2.5 V setting, tt
      - ``make wakeup-enramp``
-     - PGOOD rises once, after the settle count, with VOUT 0.157% from the
-       setting; input peak 31.9 mA. Previous revision, 733 s of CPU.
+     - PGOOD rises once, at 1.93 ms, after the settle count, with VOUT
+       0.179% from the setting; input peak 19.8 mA. Rerun at 0d6354c (the
+       previous revision gave 0.157% and 31.9 mA).
    * - R5, source collapse in GOOD at ss_cold
      - ``make wakeup-dip``
-     - PGOOD falls at 0.897 ms with VIN at its 1.69 V minimum, and rises
-       again at 2.017 ms after a new pass through SOFT; input peak 35.7 mA.
-       Previous revision, 1419 s of CPU.
+     - PGOOD rises at 0.757 ms, falls at 0.893 ms as the pin sags (VIN
+       minimum 1.68 V), and rises again at 2.043 ms after a new pass through
+       BIAS and SOFT, with VOUT 3.294 V at the end; input peak 20.9 mA. The
+       bench's own figures span the dip (settle 1560 us from EN, 87.7% error
+       after the first PGOOD). Rerun at 0d6354c (the previous revision's peak
+       was 35.7 mA).
    * - R6, wake-up at ff_hot with a 40 Ohm source
      - ``make wakeup-40``
      - Settles in 217 us with VOUT 0.028% from the setting after PGOOD;
@@ -126,9 +129,10 @@ Cases
        input peak 20.1 mA.
    * - C1, VIN lost in GOOD for 1.5 ms, tt
      - ``make wakeup-vin-drop``
-     - PGOOD falls at 0.930 ms as VIN reaches 0.03 V, no sequencer output is
-       unknown, and PGOOD rises again at 3.403 ms; input peak after recovery
-       30.2 mA. Previous revision.
+     - PGOOD falls at 0.930 ms and VIN reaches 0.03 V, no sequencer output
+       is unknown, and PGOOD rises again at 3.403 ms with VOUT 0.143% from the
+       setting; input peak 21.0 mA. Rerun at 0d6354c (the previous revision's
+       peak after recovery was 30.2 mA).
    * - Soft start at the current limit, ss_cold, output precharged to 0.1 V
        and 3.2 V, 3.3 V setting, 1 ns maximum step
      - ``make softstart``
