@@ -138,12 +138,14 @@ Cases
      - ``make softstart``
      - No ringing. The limit holds 18.4 mA (0.1 V) and 17.4 mA (3.2 V) with
        7 and 74 uA peak to peak. The first limit circuit rang at 22 MHz and
-       12 MHz in the same runs.
+       12 MHz in the same runs. Rerun at 0d6354c with the same figures.
    * - SOFT to RUN edge, output regulated at 3.3 V, ss_cold and ff_hot
      - ``make softstart`` (second command)
-     - The amplifier output moves by at most 26.7 mV (ss_cold) and 87.4 mV
-       (ff_hot) and is back within 4 mV 0.5 us later; VOUT moves by 0.14 mV
-       and 0.40 mV. Before the soft-start hold.
+     - The amplifier output moves by at most 74.8 mV (ss_cold) and 167 mV
+       (ff_hot) and is within 4 mV of its new value 0.85 and 1.1 us later;
+       VOUT moves by 0.49 mV and 0.95 mV. Rerun at 0d6354c. Before the
+       soft-start hold and the replica servo the steps were 26.7 and 87.4 mV
+       on the amplifier output and 0.14 and 0.40 mV on VOUT.
    * - Crossings: ss, -40 C, VIN 3.0 V, low R and C; ff, 125 C, VIN 3.0 V,
        low R and C; ff, 125 C, VIN 3.0 V, high R and C (3.6 V at the 3.3 V
        setting)
