@@ -45,11 +45,13 @@ build/nodeset/analog.sp: $(wildcard spice/*.sp) build/layout/baulo_core.gds benc
 	signoff sim signoff/baulo.toml startup_state --corner tt,ss_cold,ff_hot --at ilim=0,1 --at vset=1.8,2.5,3.3
 	python3 -m baulo.nodeset --combine build/nodeset
 
-# sequencer: RTL to kit cells, then its two simulation views
-# The transistor view takes every cell from signoff extract (junction areas and
-# wire capacitance); the d_cosim view is the same netlist in Icarus with the kit's
-# Verilog models, whose flops have a 1 ns clock-to-Q so that no shift stage races.
+# sequencer: RTL to kit cells, placed and routed, then its two simulation views
+# Both views take the routed netlist. The transistor view takes every cell from
+# signoff extract (junction areas and wire capacitance); the d_cosim view is the
+# same netlist in Icarus with the kit's Verilog models, whose flops have a 1 ns
+# clock-to-Q so that no shift stage races.
 seq: build/spice/baulo_seq.spice build/seq/baulo_seq_cosim.vvp
+SEQ_ROUTED := build/seq/baulo_seq_routed.v
 SEQ_PORTS := VCCD VSS CLK EN VIN_OK VOUT_OK VCCD_OK SEL0 SEL1 BIAS_EN AMP_EN ILIM_EN TAP0 TAP1 TAP2 PGOOD
 SEQ_OUTPUT_CELL := sky130_fd_sc_hd__buf_2
 KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -57,14 +59,18 @@ EXTRACT_JOBS ?= 2
 build/seq/baulo_seq.v: $(wildcard rtl/*.sv) rtl/baulo_seq.tcl
 	mkdir -p build/seq
 	yosys -q -l build/seq/baulo_seq.log -c rtl/baulo_seq.tcl -- $@
-build/extracted/.done: build/seq/baulo_seq.v
+.PHONY: flow
+flow: $(SEQ_ROUTED)
+$(SEQ_ROUTED): build/seq/baulo_seq.v flow/run.sh flow/config.mk flow/baulo_seq.sdc flow/post_cts.tcl
+	flow/run.sh $@
+build/extracted/.done: $(SEQ_ROUTED)
 	signoff extract signoff/baulo.toml -j $(EXTRACT_JOBS) --out build/signoff/extract \
 		$$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $< | sort -u) $(SEQ_OUTPUT_CELL)
 	touch $@
-build/spice/baulo_seq.spice: build/seq/baulo_seq.v build/extracted/.done baulo/seqspice.py | venv
+build/spice/baulo_seq.spice: $(SEQ_ROUTED) build/extracted/.done baulo/seqspice.py | venv
 	mkdir -p build/spice
 	python3 baulo/seqspice.py $< $@ --cells build/extracted --ports "$(SEQ_PORTS)"
-build/seq/baulo_seq_cosim.vvp: build/seq/baulo_seq.v rtl/baulo_seq_cosim.v
+build/seq/baulo_seq_cosim.vvp: $(SEQ_ROUTED) rtl/baulo_seq_cosim.v
 	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#1' -s baulo_seq_cosim -o $@ \
 		rtl/baulo_seq_cosim.v $< $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 

@@ -125,8 +125,8 @@ def registers(verilog_text):
             raise CheckError(f"the Q net of flop {label} is joined by an assign")
         net, index = reference
         verilog = net if index is None else f"{net}[{index}]"
-        instance = "x" + label.strip("_") if label.startswith("_") else "x" + label
-        found.append(Register(cell, instance.lower(), verilog, seqspice.spice_name(reference, ports).lower()))
+        instance = seqspice.spice_instance(label).lower()
+        found.append(Register(cell, instance, verilog, seqspice.spice_name(reference, ports).lower()))
     if not found:
         raise CheckError("the netlist has no flops")
     return found
@@ -402,7 +402,7 @@ def check_case(case, regs, netlist_v, kit, header, netlist, vccd, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("verilog", help="synthesised netlist of baulo_seq")
+    parser.add_argument("verilog", help="gate-level netlist of baulo_seq")
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
     args = parser.parse_args(argv)
 

@@ -1,4 +1,4 @@
-"""Turn the Yosys gate-level netlist of baulo_seq into a SPICE subcircuit of extracted kit cells."""
+"""Turn a gate-level netlist of baulo_seq into a SPICE subcircuit of extracted kit cells."""
 
 import argparse
 import os
@@ -159,6 +159,10 @@ def spice_name(reference, ports):
     return base if index is None else f"{base}{'' if net in ports else '_'}{index}"
 
 
+def spice_instance(label):
+    return "X" + label.strip("_") if label.startswith("_") else "X" + label
+
+
 class Aliases:
     """Union of nets joined by plain assigns."""
 
@@ -232,13 +236,29 @@ def is_device(line):
 
 # Translation
 
-def translate(verilog_text, cells, source):
+def subckt_ports(port_nodes, order):
+    """Subcircuit pins: the supplies and then the module's ports, or exactly the pins in order."""
+    if order is None:
+        return ["VCCD", "VSS", *port_nodes]
+    wanted = set(order) - {"VCCD", "VSS"}
+    if len(set(order)) != len(order) or "VCCD" not in order or "VSS" not in order:
+        raise NetlistError(f"pin order {' '.join(order)} must name VCCD, VSS and each port once")
+    if wanted != set(port_nodes):
+        missing = sorted(set(port_nodes) - wanted)
+        extra = sorted(wanted - set(port_nodes))
+        raise NetlistError(f"ports differ from the pin order: missing {' '.join(missing) or 'none'}, "
+                           f"unknown {' '.join(extra) or 'none'}")
+    return list(order)
+
+
+def translate(verilog_text, cells, source, order=None):
     name, ports, widths, directions, instances, aliases = parse_verilog(verilog_text)
 
     port_bits = []
     for port in ports:
         port_bits.extend(bit_names(port, widths))
     port_nodes = [spice_name(bit, ports) for bit in port_bits]
+    header = subckt_ports(port_nodes, order)
 
     union = Aliases()
     for left, right in aliases:
@@ -289,7 +309,7 @@ def translate(verilog_text, cells, source):
                 if node in drivers:
                     raise NetlistError(f"net {node} driven by {drivers[node]} and {label}")
                 drivers[node] = label
-        instance_name = "X" + label.strip("_") if label.startswith("_") else "X" + label
+        instance_name = spice_instance(label)
         if instance_name.lower() in instance_names:
             raise NetlistError(f"instance name {instance_name} is used twice")
         instance_names.add(instance_name.lower())
@@ -332,7 +352,7 @@ def translate(verilog_text, cells, source):
         "* Kit cells as extracted by signoff extract, with junction areas and wire capacitance",
         f"* {cell_count} cells, {devices} transistors",
         "",
-        f".subckt {name} VCCD VSS {' '.join(port_nodes)}",
+        f".subckt {name} {' '.join(header)}",
         *lines,
         ".ends",
         "",
@@ -345,10 +365,10 @@ def translate(verilog_text, cells, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("verilog", help="gate-level netlist from Yosys")
+    parser.add_argument("verilog", help="gate-level netlist of baulo_seq")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--cells", required=True, help="folder of extracted kit cells (CELL.spice)")
-    parser.add_argument("--ports", help="expected subcircuit ports, space separated")
+    parser.add_argument("--ports", help="subcircuit pins in order, space separated: VCCD, VSS and every port")
     args = parser.parse_args(argv)
 
     try:
@@ -360,14 +380,8 @@ def main(argv=None):
 
         cells = read_cells(cells_path)
         text = Path(args.verilog).read_text(encoding="utf-8")
-        spice, cell_count, devices, used = translate(text, cells, args.verilog)
-
-        if args.ports is not None:
-            header = next(line for line in spice.splitlines() if line.startswith(".subckt"))
-            found = header.split()[2:]
-            expected = args.ports.split()
-            if found != expected:
-                raise NetlistError(f"ports are {' '.join(found)}, expected {' '.join(expected)}")
+        order = None if args.ports is None else args.ports.split()
+        spice, cell_count, devices, used = translate(text, cells, args.verilog, order)
 
         Path(args.output).parent.mkdir(parents=True, exist_ok=True)
         Path(args.output).write_text(spice, encoding="utf-8")

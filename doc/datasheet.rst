@@ -10,9 +10,12 @@ sky130_fd_sc_hd logic brings the output up under a current-limited soft start.
 Every figure below comes from ngspice with the kit's models. The bias and the
 error amplifier (``baulo_core``) are simulated from their extracted layout, the
 other analog blocks from their schematics (transistors with junction areas and
-estimated wire loads), and the sequencer as its synthesised netlist in Icarus
-through d_cosim. No figure comes from a model: the Verilog-A model is not
-written yet.
+estimated wire loads), and the sequencer as its gate-level netlist in Icarus
+through d_cosim. The recorded runs used the synthesised netlist. The benches
+now take the routed netlist from the OpenROAD flow, which adds buffers, tie
+cells and a clock tree to the same logic, and only the wake-up at tt and
+``seq_transistor`` at tt have been run with it so far. No figure comes from a
+model: the Verilog-A model is not written yet.
 
 Operation
 ---------
@@ -353,8 +356,8 @@ Curves
 Limits of this revision
 -----------------------
 
-The Verilog-A model, the sequencer's self-checking bench, reset test and
-OpenROAD flow, and three of the four planted faults are not built yet. At the
+The Verilog-A model, the sequencer's self-checking bench and reset test, and
+three of the four planted faults are not built yet. At the
 resistor crossings (ss, -40 C with low resistors, and ff, 125 C with high
 ones) the current limit reads 15.3 to 25.2 mA, outside its 16.5 to 24.5 mA
 window, because the reference is VREF over one res_high_po string. Each open

@@ -373,3 +373,18 @@ Limit-current bench on the extracted core
    the amplifier as two subcircuits, and only ``baulo_core`` is taken from the
    extraction. The bench now instantiates ``baulo_core``, as ``ilim_loop``
    does, and reads 19.0 to 20.1 mA at tt.
+
+Sequencer flow
+--------------
+
+Port order of the routed netlist
+   OpenROAD writes the routed netlist's ports in its own order (``amp_en``,
+   ``bias_en``, ``clk``, ...), so ``baulo/seqspice.py`` refused it, as it only
+   checked the Yosys order against ``SEQ_PORTS``. The subcircuit's pins now
+   follow ``--ports``, which must name VCCD, VSS and every port exactly once.
+
+Flow bench without the simulated circuit
+   The first ``seq_flow`` read only the flow's results, and signoff rejected
+   its figures because the command never read ``$SIGNOFF_NETLIST``. The bench
+   now compares the simulated ``baulo_seq`` with the routed database, cell by
+   cell, so a transistor view that was not rebuilt after the flow fails it.

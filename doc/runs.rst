@@ -59,7 +59,20 @@ Run times
      - Five cases side by side at reltol 1e-4; about 4 minutes of wall time
        at tt with the machine otherwise idle. With KLU the same cases took
        879 s, so it is not used.
-   * - ``powerdown_novccd``, tt at -40 and 125 C
+   * - ``seq_transistor`` on the routed netlist, tt
+     - 1089 s of ngspice CPU, 356 s for the longest case (``soft_46``)
+     - 130 cells and 1,699 transistors against 108 cells before the flow.
+       0 bits differ in 33 samples of 39 signals. 10.4 minutes of wall time
+       with the five cases held to two cores.
+   * - Sequencer flow (``flow/run.sh``)
+     - 153 s wall
+     - Two threads, run alone. Inside ``make -j2 build`` held to two cores
+       it took 272 s and the whole build 297 s. Two runs gave the same
+       routed netlist.
+   * - Wake-up, tt, routed sequencer in d_cosim
+     - 142 s wall
+     - Settles in 240.9 us, 0.124% after PGOOD, input peak 20.3 mA, no
+       sequencer output unknown.
      - 54 s wall
      - 8.7 minutes at 125 C before the run started from the discharged
        state.

@@ -1,5 +1,5 @@
 * Baulo macro top: analog core and its wake-up sequencer
-* The sequencer here is its synthesised netlist in d_cosim (spice/baulo_seq_cosim.sp),
+* The sequencer here is its routed netlist in d_cosim (spice/baulo_seq_cosim.sp),
 * which keeps the long transients affordable; baulo_seq as extracted transistors is
 * compared with the same netlist in its own bench, seq_transistor.
 .subckt baulo_ldo VIN VOUT SENSE VREF VCCD VSS CLK EN SEL0 SEL1 PGOOD

@@ -1,4 +1,4 @@
-* baulo_seq for long transients: the synthesised netlist in Icarus through d_cosim
+* baulo_seq for long transients: the routed netlist in Icarus through d_cosim
 .subckt baulo_seq_cosim VCCD VSS CLK EN VIN_OK VOUT_OK VCCD_OK SEL0 SEL1 BIAS_EN AMP_EN ILIM_EN TAP0 TAP1 TAP2 PGOOD
 
 * inputs read at half the corner's logic supply, with no band left unknown

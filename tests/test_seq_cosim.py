@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build/seq/baulo_seq.v"
+NETLIST = ROOT / "build/seq/baulo_seq_routed.v"
 BENCH = ROOT / "tests/cases/seq_cosim_unknown.v"
 
 

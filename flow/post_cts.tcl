@@ -1,0 +1,5 @@
+# Timing repair once the tree is built
+set ::clock_tree_built 1
+source $::env(BAULO_SDC)
+repair_timing_helper
+detailed_placement

@@ -33,7 +33,10 @@ clean-clone `.ci/run` recorded in `doc/runs.rst` (verdict SIGNOFF OPEN for the
 regulator, SIGNOFF PASS for the drawn core). The bias and amplifier are the
 extracted layout, the other analog blocks their schematics, and the sequencer
 its netlist in d_cosim (see Views). No figure comes from the model, which is
-not written yet.
+not written yet. That run had the synthesised sequencer netlist; the routed
+one has since been run in the wake-up and in `seq_transistor` at tt only (both
+met, see `doc/runs.rst`). The two rows of the routed sequencer come from
+OpenSTA and the router, in a `signoff sim` run of `seq_flow`.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -55,7 +58,9 @@ not written yet.
 | Phase margins: limit loop, its servos, regulation in SOFT | 45 deg | 73.9, 66.1 and 68.5 deg at worst | met |
 | Monitor flags below VIN 2.6 V, VCCD 1.6 and 1.95 V | 0.1 V | under 0.2 uV | met |
 | Sequencer as extracted transistors against Icarus, bits that differ | 0 | 0 (33 samples of 35 signals, five cases) | met |
-| Model agreement, sequencer bench, reset test and flow | | | not built yet |
+| Routed sequencer: setup slack (slow corner), hold slack (fast corner), 5% derate | 0 ns | 9.04 ns, 0.15 ns | met |
+| Routed sequencer: router violations | 0 | 0 | met |
+| Model agreement, sequencer bench and reset test | | | not built yet |
 
 The open items, with what was seen, are in `signoff/pending`; the design
 failures met so far are in `doc/design_notes.rst`.
@@ -89,10 +94,59 @@ names its view.
 |---|---|---|
 | baulo_core (bias and amplifier) | extracted from the gdstk layout (Magic, wiring capacitance) | its schematic in `signoff/baulo_core.toml` for LVS, and with `--schematic` for the headroom case |
 | the other analog blocks | schematic: transistors with junction areas and estimated wire loads | |
-| baulo_seq | the Yosys netlist in Icarus through ngspice's d_cosim, driving the level shifters through hd buffers extracted from the kit's layout | the same netlist as extracted kit cells in `seq_transistor`, compared with Icarus bit by bit |
+| baulo_seq | the routed netlist in Icarus through ngspice's d_cosim, driving the level shifters through hd buffers extracted from the kit's layout | see below |
 
-There is no OpenROAD flow yet, so both sequencer views use the synthesised
-netlist `build/seq/baulo_seq.v`.
+Each run of the sequencer takes one of its netlists.
+
+| Run | Netlist |
+|---|---|
+| Icarus testbench (`seq_bench`) | the RTL, `rtl/baulo_seq.sv` |
+| d_cosim in the whole-macro benches (`wakeup` and the cases) | the routed netlist `build/seq/baulo_seq_routed.v` with the kit's Verilog models |
+| `seq_transistor` | the routed netlist as extracted kit cells (`build/spice/baulo_seq.spice`), compared bit by bit with the same netlist in Icarus |
+| `seq_flow` | the routed database `build/flow/.../6_final.odb`, timed in OpenSTA |
+
+The routed netlist leaves out the flow's tap and fill cells (and would leave
+out decap cells and antenna diodes), which carry no logic. `seq_flow` checks
+that the simulated `baulo_seq` holds exactly the logic cells of the routed
+database.
+
+## Sequencer flow
+
+`flow/run.sh` places and routes the sequencer with the stock
+OpenROAD-flow-scripts flow on the sky130hd platform (`flow/config.mk`, with
+the constraints in `flow/baulo_seq.sdc`). `make build` runs it in
+`build/flow/`, in about 2.5 minutes on 2 cores, before the sequencer's
+simulation views are made, because both take its routed netlist.
+
+The flow starts from our Yosys netlist (`SYNTH_NETLIST_FILES`) rather than
+its own synthesis. That keeps the cell choices of `rtl/baulo_seq.tcl`, where
+every register is a dfrtp_1 (the flop whose storage nodes the transistor bench
+presets) and no latch or clock cell comes from synthesis, and it makes the
+flow's port buffers, tie cells, resizing and clock tree the only difference
+between the Yosys netlist and the routed one. For the same reason the flow
+may not resize the registers (dfrtp_2 and dfrtp_4 are on its don't-use list).
+
+The flow repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners with a 5% derate and a hold margin of 0.1 ns. The
+bench `seq_flow` does not run the flow. It times the routed database again in
+OpenSTA, one corner per session, with parasitics that OpenRCX extracts with
+the kit's maximum rules at the slow corner and its minimum rules at the fast
+one, and it counts the violations in the detailed router's report, which
+must agree with the router's log.
+
+| Port | Constraint |
+|---|---|
+| CLK | 300 kHz, uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| EN, VIN_OK, VCCD_OK, VOUT_OK | asynchronous, 10 ns at most into the registers and their clears, no hold check |
+| SEL[1:0] | static, its paths to TAP not timed |
+| outputs | a fifth of the period outside, 10 fF load |
+
+| Result (`signoff sim signoff/baulo.toml seq_flow`) | Value |
+|---|---|
+| Worst setup slack, slow corner | 9.04 ns (recovery at a register clear against the 10 ns bound from VIN_OK; clocked paths have over 2,600 ns) |
+| Worst hold slack, fast corner | 0.15 ns |
+| Router violations | 0 |
+| Cells | 108 from Yosys, 130 after the flow (13 port buffers, 5 clock buffers, 3 clock-tree loads, 2 reset buffers, a tie cell for each of the two loads in place of one; the synthesis's 2 clock buffers removed), and 545 tap and fill cells |
 
 ## Running it
 
@@ -100,7 +154,8 @@ netlist `build/seq/baulo_seq.v`.
 |---|---|
 | `make wakeup` | The main job: the whole macro, its sequencer in d_cosim, waking up at tt (`CORNER=ss_cold` for another corner), and `doc/wakeup_tt.png` of VIN, VOUT, EN and PGOOD. About 2 minutes at tt. |
 | `make check` | The test command: the Python tests, then `signoff run` on every configuration in `signoff/` (side by side, each log printed in turn), then the list of open items in `signoff/pending`. |
-| `make build` | Everything from source: gm/ID tables, sizes, the drawn core's GDS, the synthesised sequencer with its kit cells extracted (as a SPICE subcircuit and compiled for d_cosim), and the operating-point starting guess at each corner. |
+| `make build` | Everything from source: gm/ID tables, sizes, the drawn core's GDS, the sequencer synthesised, placed and routed, with its kit cells extracted (as a SPICE subcircuit and compiled for d_cosim), and the operating-point starting guess at each corner. |
+| `make flow` | The sequencer's place and route alone (`flow/run.sh`), into `build/flow/` and `build/seq/baulo_seq_routed.v`. |
 | `make cases` | The review cases kept out of CI (headroom, 40 and 315 Ohm sources, EN high through a VIN ramp, VCCD rising last, VCCD lost in GOOD, VIN dip, VIN absent for 1 ms with EN high, VIN lost in GOOD, slow VIN ramp with VCCD absent, soft start at the limit). Their results are in `doc/runs.rst`. |
 | `make layout-png` | `doc/layout_core.png` from the drawn core. |
 
@@ -114,7 +169,8 @@ runs `make build` and then `make check`.
   failed is listed in `signoff/pending`.
 - ngspice 45 with the SKY130 models under `$PDK_ROOT`, Yosys with read_slang,
   Icarus Verilog (with the libvvp that ngspice's d_cosim loads), Magic, netgen
-  and KLayout (run by `signoff` for the drawn core), and Python 3.11 with
+  and KLayout (run by `signoff` for the drawn core), OpenROAD-flow-scripts in
+  `$FLOW_HOME` with OpenROAD and KLayout, and Python 3.11 with
   numpy, spicelib, matplotlib, gdstk and pytest.
 
 ## Documents
