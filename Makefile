@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build venv gmid sizing layout layout-png nodeset seq check test signoff wakeup clean
+.PHONY: all build venv gmid sizing layout layout-png nodeset seq model check test signoff wakeup clean
 
 all: build
 
@@ -17,7 +17,7 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: venv gmid seq sizing layout nodeset
+build: venv gmid seq sizing layout nodeset model
 
 # gm/ID tables and the sizes read from them
 gmid: build/gmid/.done
@@ -44,6 +44,12 @@ build/nodeset/analog.sp: $(wildcard spice/*.sp) build/layout/baulo_core.gds benc
 	rm -rf build/nodeset/parts
 	signoff sim signoff/baulo.toml startup_state --corner tt,ss_cold,ff_hot --at ilim=0,1 --at vset=1.8,2.5,3.3
 	python3 -m baulo.nodeset --combine build/nodeset
+
+# Verilog-A model of baulo_analog, compiled for ngspice's OSDI
+model: build/model/baulo_ldo.osdi
+build/model/baulo_ldo.osdi: model/baulo_ldo.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # sequencer: RTL to kit cells, then its two simulation views
 # The transistor view takes every cell from signoff extract (junction areas and
@@ -93,6 +99,12 @@ wakeup: build
 
 clean:
 	rm -rf build
+
+# line, load and ripple records on the model fitted at each corner, recorded in doc/runs.rst
+RECORD_CORNERS ?= tt,ss_cold,ff_hot
+.PHONY: model-records
+model-records: build
+	signoff sim signoff/baulo.toml model_records --corner $(RECORD_CORNERS) -j 2
 
 # cases run outside CI, whose results are recorded in doc/runs.rst
 .PHONY: cases headroom wakeup-315 wakeup-enramp wakeup-vccd wakeup-dip wakeup-vin-late wakeup-vin-drop powerdown-slow softstart wakeup-40 wakeup-vccd-drop

@@ -11,8 +11,8 @@ Every figure below comes from ngspice with the kit's models. The bias and the
 error amplifier (``baulo_core``) are simulated from their extracted layout, the
 other analog blocks from their schematics (transistors with junction areas and
 estimated wire loads), and the sequencer as its synthesised netlist in Icarus
-through d_cosim. No figure comes from a model: the Verilog-A model is not
-written yet.
+through d_cosim. Only the section on the Verilog-A model holds figures of the
+model, and each of them says so.
 
 Operation
 ---------
@@ -350,12 +350,97 @@ Curves
    stability, same run). The crossover moves from about 1 kHz with no load to
    about 600 kHz at 5 mA.
 
+Verilog-A model
+---------------
+
+``model/baulo_ldo.va`` is a behavioural model of ``baulo_analog`` for
+OpenVAF, with its analog pins and control inputs (VIN VOUT SENSE VREF VCCD VSS
+BIAS_EN AMP_EN ILIM_EN TAP0 TAP1 TAP2). It covers regulation from no load to
+5 mA at each setting, dropout, load and line regulation, the supply rejection
+with its pole, the quiescent and reference currents, and power-down (P1 off,
+VOUT discharged). It has no current limit, limiter or monitors, so it does not
+cover wake-up, the clamp or the flags, and ILIM_EN does nothing in it. It is
+continuous-time only.
+
+The model reads as follows. The amplifier and follower set P1's gate to
+``track VIN + offset + gain (FB - VREF)`` between a floor and VIN less a
+headroom, and P1's VSG follows that target through one pole. FB is the fitted
+ratio of the selected tap times SENSE. P1 is an EKV interpolation with DIBL,
+output conductance and mobility reduction, so it holds both the triode region
+of dropout and the subthreshold current at no load. Its parameters are fitted
+at each corner, in the same run, from block simulations: P1's I-V
+(``baulo_pass``), the amplifier and follower loaded by P1 and the divider
+(gain and offset from closed-loop operating points at two VIN and eight loads,
+k at 50 kHz and the pole from open-loop AC, the gate's range with FB held
+100 mV off VREF), each divider tap (``baulo_div``), and the supply currents of
+the core, the follower, the limiter, the monitors and the level shifters.
+
+The ``model`` bench then runs the model and the transistors in the same bench
+rig (75 Ohm source, 4.7 uF filter, 1 uF load) at eight loads from 0 to 5 mA
+at each setting and the corner's VIN (3.6 V at the 3.3 V setting at ss_cold).
+The transistor points are operating points from the project's starting guess,
+and a run that falls back to a transient operating point fails. From
+``signoff sim signoff/baulo.toml model`` at each corner (model against the
+extracted core with the other blocks as schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Worst VOUT difference, 24 points (row, at most 10 mV)
+     - 0.29 mV
+     - 0.84 mV
+     - 0.30 mV
+   * - Worst VIN current difference at no load
+     - 0.14 uA
+     - 0.20 uA
+     - 0.47 uA
+   * - Worst rejection difference at 50 kHz, 5 mA
+     - 0.5 dB
+     - 1.0 dB
+     - 2.4 dB
+   * - Fitted gain, FB to gate
+     - 95.9
+     - 88.2
+     - 101.4
+   * - Fitted k at 50 kHz
+     - 0.963
+     - 0.933
+     - 0.943
+   * - Fitted pole
+     - 2.06 MHz
+     - 1.77 MHz
+     - 2.46 MHz
+   * - Fitted P1 threshold and slope factor
+     - 0.967 V, 1.80
+     - 1.114 V, 1.83
+     - 0.789 V, 1.79
+   * - Divider gain error at the 1.8 V tap (row, within 0.2%)
+     - +0.182%
+     - +0.182%
+     - +0.182%
+   * - Quiescent current of the model at the corner's VIN (iloop + ion)
+     - 77.4 uA
+     - 49.7 uA
+     - 126.8 uA
+
+The divider row holds each fitted tap to the setting over VREF (1.5, 2.083
+and 2.75). The 2.5 and 3.3 V taps are exact ratios of the 275-unit string, and
+the 1.8 V tap (183 units) sits 0.18% high. A tap one unit off moves its gain by
+0.55 to 1%, which the model itself would follow without a difference from the
+transistors, so this row is what catches it. The records too long for CI (line
+and load steps over the VIN range, 20 ms of ripple) are run on the model by
+``make model-records`` and kept in ``doc/runs.rst``.
+
 Limits of this revision
 -----------------------
 
-The Verilog-A model, the sequencer's self-checking bench, reset test and
-OpenROAD flow, and three of the four planted faults are not built yet. At the
-resistor crossings (ss, -40 C with low resistors, and ff, 125 C with high
-ones) the current limit reads 15.3 to 25.2 mA, outside its 16.5 to 24.5 mA
-window, because the reference is VREF over one res_high_po string. Each open
-item is listed, with what was seen, in ``signoff/pending``.
+The sequencer's self-checking bench, reset test and OpenROAD flow, and two of
+the four planted faults are not built yet. At the resistor crossings (ss,
+-40 C with low resistors, and ff, 125 C with high ones) the current limit
+reads 15.3 to 25.2 mA, outside its 16.5 to 24.5 mA window, because the
+reference is VREF over one res_high_po string. Each open item is listed, with
+what was seen, in ``signoff/pending``.

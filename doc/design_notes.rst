@@ -373,3 +373,36 @@ Limit-current bench on the extracted core
    the amplifier as two subcircuits, and only ``baulo_core`` is taken from the
    extraction. The bench now instantiates ``baulo_core``, as ``ilim_loop``
    does, and reads 19.0 to 20.1 mA at tt.
+
+Model
+-----
+
+Tap selection with a floor in its denominator
+   The model weighs the three tap ratios by their selects and divides by the
+   sum of the selects. A floor of 1e-3 in that sum, meant only to keep the
+   division defined with no tap selected, scaled the ratio down by 0.1%, and
+   the model read 1.8 to 3.2 mV above the transistors at tt. The floor is now
+   1e-9, and the model is within 0.35 mV at tt.
+
+Gate range from a shifted FB
+   The amplifier's range was first taken with a 0.3 V source between the tap
+   and FB. The loop simply regulated at another VOUT, and the "headroom" it
+   gave (0.62 V at tt) was no limit at all. The range now comes from a deck
+   where FB is a source 100 mV below or above VREF, with 5 mA or no load: the
+   gate then goes to 1.06 V at VIN 4.0 V and up to VIN at tt.
+
+P1's law at high VSD
+   The first P1 sweep ran VOUT from VIN to 0 V. At ff_hot the current rose
+   four times from VSD 3 V to 5 V, which the EKV law with DIBL and output
+   conductance does not follow, and the fit stopped at 0.20 rms in log current
+   against a bound of 0.15. The sweep now runs at VIN 5.0 V (P1's body is on
+   its source, so VIN itself does not enter) with VSD up to 3.4 V, the most
+   that regulation reaches (5.0 V less the 1.8 V setting), and fits within
+   0.06 to 0.08 at the three corners.
+
+DC sweeps of the amplifier under hsa
+   A ``.dc`` load sweep of the amplifier block took gmin stepping at every
+   point in the ``hsa`` mode that signoff sets for the kit (about 33 s for 46
+   points, against 6 s without it). An ``.op`` costs about the same, so the
+   amplifier's DC points are now 16 separate ``.op`` runs a setting at the
+   loads that matter, and a corner's whole model bench takes about 90 s.

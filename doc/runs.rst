@@ -67,6 +67,14 @@ Run times
        three settings
      - 49 s wall
      - 18 start-up runs side by side; 116 s as one run a corner.
+   * - ``model``, one corner (``signoff sim``, not yet in a CI run)
+     - 85 to 88 s wall
+     - Block runs and the fit take about 50 s, the transistor load sweeps
+       (24 operating points) about 36 s, and the model a few seconds. One
+       ngspice run at a time. ss_cold and ff_hot ran side by side.
+   * - ``model_records``, one corner (``make model-records``)
+     - 62 s wall
+     - The same block runs and fit, then 18 transients of the model.
 
 The aim for CI is 25 minutes, and it is met: 1156 s on a clean clone at
 0d6354c. The accuracy row's 360 start-up transients are about half of the
@@ -155,6 +163,107 @@ Cases
        of 36 points outside 16.5 to 24.5 mA (low at ff with high resistors,
        up to 25.2 mA at ss with low resistors, VIN 5.0 V, VOUT 0.1 V). Listed
        as ``crossing_current_limit`` in ``signoff/pending``.
+
+Model records
+-------------
+
+Every figure in this section is the model's: ``model/baulo_ldo.va`` with the
+parameters that the same run fitted at the corner from its block simulations
+(the extracted core, the other blocks as schematics). None is a transistor
+figure. They come from ``make model-records`` on the three corners, run on the
+commit that adds the model. The model has no current limit, limiter or
+monitors, so none of these records starts from power-down.
+
+Line steps. The source steps in 10 us between the bottom of the VIN range
+(3.0 V, or 3.6 V at the 3.3 V setting) and 5.0 V, behind the 75 Ohm source and
+the 4.7 uF filter of the bench rig, so the pin moves with a time constant of
+about 0.35 ms. The change is VOUT at 5.0 V against VIN at the bottom, in % of
+the setting; the swing is the largest departure from the level that VOUT
+settles to after each step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting, load
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1.8 V, 5 mA
+     - 0.117%, 2.1 mV
+     - 0.174%, 3.1 mV
+     - 0.156%, 2.8 mV
+   * - 1.8 V, no load
+     - 0.107%, 1.9 mV
+     - 0.166%, 3.0 mV
+     - 0.141%, 2.5 mV
+   * - 2.5 V, 5 mA
+     - 0.129%, 3.2 mV
+     - 0.187%, 4.7 mV
+     - 0.166%, 4.1 mV
+   * - 2.5 V, no load
+     - 0.113%, 2.8 mV
+     - 0.172%, 4.3 mV
+     - 0.146%, 3.6 mV
+   * - 3.3 V, 5 mA
+     - 0.098%, 3.2 mV
+     - 0.140%, 4.6 mV
+     - 0.123%, 4.1 mV
+   * - 3.3 V, no load
+     - 0.082%, 2.7 mV
+     - 0.124%, 4.1 mV
+     - 0.105%, 3.5 mV
+
+Load steps. The load steps from 0 to 5 mA and back in 1 us, with the source
+set so that the pin sits at the bottom of the range at 5 mA, at 5.0 V with no
+load, and midway (the pin drops by 0.375 V in the 75 Ohm source at 5 mA). Each
+cell gives the range over the three source levels of the undershoot at the
+step up and the overshoot at the step down, each from the level before its
+step, so they hold the static load regulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1.8 V
+     - 6.5 to 6.7 mV, 6.5 to 6.7 mV
+     - 6.2 to 6.3 mV, 6.2 to 6.3 mV
+     - 7.6 to 7.9 mV, 7.6 to 7.9 mV
+   * - 2.5 V
+     - 8.8 to 9.2 mV, 8.8 to 9.2 mV
+     - 8.3 to 8.8 mV, 8.3 to 8.8 mV
+     - 10.3 to 10.8 mV, 10.3 to 10.8 mV
+   * - 3.3 V
+     - 11.4 to 11.9 mV, 11.4 to 11.9 mV
+     - 10.8 to 11.4 mV, 10.8 to 11.4 mV
+     - 13.4 to 13.9 mV, 13.4 to 13.9 mV
+
+Ripple. 20 ms of 50 kHz ripple, 50 mV peak to peak at the pin, 5 mA, the
+corner's VIN (3.6 V at the 3.3 V setting at ss_cold), measured peak to peak
+over the last 10 ms. The transistors' supply-rejection row reads 49.0 to
+60.2 dB from .ac over the same corners and three temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1.8 V
+     - 59.7 dB, 52 uV
+     - 55.2 dB, 86 uV
+     - 57.7 dB, 65 uV
+   * - 2.5 V
+     - 56.1 dB, 79 uV
+     - 51.4 dB, 135 uV
+     - 54.5 dB, 94 uV
+   * - 3.3 V
+     - 52.4 dB, 120 uV
+     - 48.6 dB, 186 uV
+     - 51.7 dB, 131 uV
 
 Current limit at the resistor crossings
 ---------------------------------------

@@ -32,8 +32,9 @@ Every figure is from ngspice with the kit's models over the corners tt (4.0 V,
 clean-clone `.ci/run` recorded in `doc/runs.rst` (verdict SIGNOFF OPEN for the
 regulator, SIGNOFF PASS for the drawn core). The bias and amplifier are the
 extracted layout, the other analog blocks their schematics, and the sequencer
-its netlist in d_cosim (see Views). No figure comes from the model, which is
-not written yet.
+its netlist in d_cosim (see Views). The two model rows at the foot of the
+table come from `signoff sim` of the `model` bench at each corner on this
+branch, not yet from a CI run; no other figure comes from the model.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -55,7 +56,9 @@ not written yet.
 | Phase margins: limit loop, its servos, regulation in SOFT | 45 deg | 73.9, 66.1 and 68.5 deg at worst | met |
 | Monitor flags below VIN 2.6 V, VCCD 1.6 and 1.95 V | 0.1 V | under 0.2 uV | met |
 | Sequencer as extracted transistors against Icarus, bits that differ | 0 | 0 (33 samples of 35 signals, five cases) | met |
-| Model agreement, sequencer bench, reset test and flow | | | not built yet |
+| Model against the transistors, VOUT over 0 to 5 mA at each setting | 10 mV | 0.29 to 0.84 mV | met |
+| Divider gain fitted for the model, each tap against setting over VREF | within 0.2% | +0.182% (1.8 V tap) | met; circuit fault caught |
+| Sequencer bench, reset test and flow | | | not built yet |
 
 The open items, with what was seen, are in `signoff/pending`; the design
 failures met so far are in `doc/design_notes.rst`.
@@ -94,15 +97,28 @@ names its view.
 There is no OpenROAD flow yet, so both sequencer views use the synthesised
 netlist `build/seq/baulo_seq.v`.
 
+baulo_analog also has a behavioural view, the Verilog-A model
+`model/baulo_ldo.va`, compiled by OpenVAF to `build/model/baulo_ldo.osdi`.
+It holds P1 as a fitted EKV law (so it covers dropout), the divider at the
+selected tap, the amplifier and follower as a gain with one pole and a VIN
+tracking factor k, the quiescent and reference currents, and the enables.
+Its parameters are not stored anywhere: the `model` bench simulates the
+blocks at the corner (the extracted core, the other blocks as schematics),
+fits them, and runs the model against the transistors over the load sweep at
+the corner's VIN. `model/baulo_analog_model.sp` wraps it with baulo_analog's
+pins, so it can stand in for the transistors in a deck. It has no limiter,
+monitors or current limit.
+
 ## Running it
 
 | Command | What it does |
 |---|---|
 | `make wakeup` | The main job: the whole macro, its sequencer in d_cosim, waking up at tt (`CORNER=ss_cold` for another corner), and `doc/wakeup_tt.png` of VIN, VOUT, EN and PGOOD. About 2 minutes at tt. |
 | `make check` | The test command: the Python tests, then `signoff run` on every configuration in `signoff/` (side by side, each log printed in turn), then the list of open items in `signoff/pending`. |
-| `make build` | Everything from source: gm/ID tables, sizes, the drawn core's GDS, the synthesised sequencer with its kit cells extracted (as a SPICE subcircuit and compiled for d_cosim), and the operating-point starting guess at each corner. |
+| `make build` | Everything from source: gm/ID tables, sizes, the drawn core's GDS, the synthesised sequencer with its kit cells extracted (as a SPICE subcircuit and compiled for d_cosim), the operating-point starting guess at each corner, and the Verilog-A model compiled for OSDI. |
 | `make cases` | The review cases kept out of CI (headroom, 40 and 315 Ohm sources, EN high through a VIN ramp, VCCD rising last, VCCD lost in GOOD, VIN dip, VIN absent for 1 ms with EN high, VIN lost in GOOD, slow VIN ramp with VCCD absent, soft start at the limit). Their results are in `doc/runs.rst`. |
 | `make layout-png` | `doc/layout_core.png` from the drawn core. |
+| `make model-records` | The records too long for CI, on the model fitted at each corner (`RECORD_CORNERS=tt` for one): line steps over 3.0 to 5.0 V, load steps 0 to 5 mA across the VIN range, and 20 ms of 50 kHz ripple, at every setting. About 2 minutes a corner. Results in `doc/runs.rst`. |
 
 CI runs `.ci/run`, which makes a virtual environment from `requirements.txt`,
 runs `make build` and then `make check`.
@@ -114,8 +130,9 @@ runs `make build` and then `make check`.
   failed is listed in `signoff/pending`.
 - ngspice 45 with the SKY130 models under `$PDK_ROOT`, Yosys with read_slang,
   Icarus Verilog (with the libvvp that ngspice's d_cosim loads), Magic, netgen
-  and KLayout (run by `signoff` for the drawn core), and Python 3.11 with
-  numpy, spicelib, matplotlib, gdstk and pytest.
+  and KLayout (run by `signoff` for the drawn core), OpenVAF for the
+  Verilog-A model, and Python 3.11 with numpy, scipy, spicelib, matplotlib,
+  gdstk and pytest.
 
 ## Documents
 
