@@ -68,10 +68,11 @@ Run times
      - 49 s wall
      - 18 start-up runs side by side; 116 s as one run a corner.
    * - ``model``, one corner (``signoff sim``, not yet in a CI run)
-     - 85 to 88 s wall
+     - 85 to 107 s wall
      - Block runs and the fit take about 50 s, the transistor load sweeps
        (24 operating points) about 36 s, and the model a few seconds. One
-       ngspice run at a time. ss_cold and ff_hot ran side by side.
+       ngspice run at a time. ss_cold and ff_hot ran side by side; the
+       107 s was a later tt run with the machine shared with other runs.
    * - ``model_records``, one corner (``make model-records``)
      - 62 s wall
      - The same block runs and fit, then 18 transients of the model.
