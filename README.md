@@ -32,11 +32,12 @@ Every figure is from ngspice with the kit's models over the corners tt (4.0 V,
 clean-clone `.ci/run` recorded in `doc/runs.rst` (verdict SIGNOFF OPEN for the
 regulator, SIGNOFF PASS for the drawn core). The bias and amplifier are the
 extracted layout, the other analog blocks their schematics, and the sequencer
-its netlist in d_cosim (see Views). No figure comes from the model, which is
-not written yet. That run had the synthesised sequencer netlist; the routed
-one has since been run in the wake-up and in `seq_transistor` at tt only (both
-met, see `doc/runs.rst`). The two rows of the routed sequencer come from
-OpenSTA and the router, in a `signoff sim` run of `seq_flow`.
+its netlist in d_cosim (see Views). The two model rows come from `signoff
+sim` of the `model` bench at each corner, and no other figure comes from the
+model. That run had the synthesised sequencer netlist; the routed one has
+since been run in the wake-up and in `seq_transistor` at tt only (both met,
+see `doc/runs.rst`). The two rows of the routed sequencer come from OpenSTA
+and the router, in a `signoff sim` run of `seq_flow`.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -61,7 +62,8 @@ OpenSTA and the router, in a `signoff sim` run of `seq_flow`.
 | Sequencer bench in Icarus (RTL and netlist): failed checks, unknown outputs after reset | 0, 0 | 0, 0 (`signoff sim ... seq_bench`, not yet from a CI run) | met |
 | Routed sequencer: setup slack (slow corner), hold slack (fast corner), 5% derate | 0 ns | 9.04 ns, 0.15 ns | met |
 | Routed sequencer: router violations | 0 | 0 | met |
-| Model agreement | | | not built yet |
+| Model against the transistors, VOUT over 0 to 5 mA at each setting | 10 mV | 0.29 to 0.84 mV | met |
+| Divider gain fitted for the model, each tap against setting over VREF | within 0.2% | +0.182% (1.8 V tap) | met; circuit fault caught |
 
 The open items, with what was seen, are in `signoff/pending`; the design
 failures met so far are in `doc/design_notes.rst`.
@@ -149,17 +151,30 @@ must agree with the router's log.
 | Router violations | 0 |
 | Cells | 108 from Yosys, 130 after the flow (13 port buffers, 5 clock buffers, 3 clock-tree loads, 2 reset buffers, a tie cell for each of the two loads in place of one; the synthesis's 2 clock buffers removed), and 545 tap and fill cells |
 
+baulo_analog also has a behavioural view, the Verilog-A model
+`model/baulo_ldo.va`, compiled by OpenVAF to `build/model/baulo_ldo.osdi`.
+It holds P1 as a fitted EKV law (so it covers dropout), the divider at the
+selected tap, the amplifier and follower as a gain with one pole and a VIN
+tracking factor k, the quiescent and reference currents, and the enables.
+Its parameters are not stored anywhere: the `model` bench simulates the
+blocks at the corner (the extracted core, the other blocks as schematics),
+fits them, and runs the model against the transistors over the load sweep at
+the corner's VIN. `model/baulo_analog_model.sp` wraps it with baulo_analog's
+pins, so it can stand in for the transistors in a deck. It has no limiter,
+monitors or current limit.
+
 ## Running it
 
 | Command | What it does |
 |---|---|
 | `make wakeup` | The main job: the whole macro, its sequencer in d_cosim, waking up at tt (`CORNER=ss_cold` for another corner), and `doc/wakeup_tt.png` of VIN, VOUT, EN and PGOOD. About 2 minutes at tt. |
 | `make check` | The test command: the Python tests, then `signoff run` on every configuration in `signoff/` (side by side, each log printed in turn), then the list of open items in `signoff/pending`. |
-| `make build` | Everything from source: gm/ID tables, sizes, the drawn core's GDS, the sequencer synthesised, placed and routed, with its kit cells extracted (as a SPICE subcircuit and compiled for d_cosim), and the operating-point starting guess at each corner. |
+| `make build` | Everything from source: gm/ID tables, sizes, the drawn core's GDS, the sequencer synthesised, placed and routed, with its kit cells extracted (as a SPICE subcircuit and compiled for d_cosim), the operating-point starting guess at each corner, and the Verilog-A model compiled for OSDI. |
 | `make flow` | The sequencer's place and route alone (`flow/run.sh`), into `build/flow/` and `build/seq/baulo_seq_routed.v`. |
 | `make cases` | The review cases kept out of CI (headroom, 40 and 315 Ohm sources, EN high through a VIN ramp, VCCD rising last, VCCD lost in GOOD, VIN dip, VIN absent for 1 ms with EN high, VIN lost in GOOD, slow VIN ramp with VCCD absent, soft start at the limit). Their results are in `doc/runs.rst`. |
 | `make layout-png` | `doc/layout_core.png` from the drawn core. |
 | `python3 -m baulo.seqbench --netlist build/seq/baulo_seq.v` | The sequencer's self-checking testbench and reset test in Icarus (`tb/`), on the RTL and on the synthesised netlist, about 20 s; `signoff sim signoff/baulo.toml seq_bench` runs it as the bench of its rows. The checks are listed in `doc/sequencer.rst`. |
+| `make model-records` | The records too long for CI, on the model fitted at each corner (`RECORD_CORNERS=tt` for one): line steps over 3.0 to 5.0 V, load steps 0 to 5 mA across the VIN range, and 20 ms of 50 kHz ripple, at every setting. About 2 minutes a corner. Results in `doc/runs.rst`. |
 
 CI runs `.ci/run`, which makes a virtual environment from `requirements.txt`,
 runs `make build` and then `make check`.
@@ -172,8 +187,8 @@ runs `make build` and then `make check`.
 - ngspice 45 with the SKY130 models under `$PDK_ROOT`, Yosys with read_slang,
   Icarus Verilog (with the libvvp that ngspice's d_cosim loads), Magic, netgen
   and KLayout (run by `signoff` for the drawn core), OpenROAD-flow-scripts in
-  `$FLOW_HOME` with OpenROAD and KLayout, and Python 3.11 with
-  numpy, spicelib, matplotlib, gdstk and pytest.
+  `$FLOW_HOME` with OpenROAD and KLayout, OpenVAF for the Verilog-A model,
+  and Python 3.11 with numpy, scipy, spicelib, matplotlib, gdstk and pytest.
 
 ## Documents
 
