@@ -1,4 +1,4 @@
-"""The sequencer's self-checking testbench and reset test in Icarus, on the RTL and on the synthesised netlist."""
+"""The sequencer's self-checking testbench and reset test in Icarus, on the RTL and on a gate-level netlist."""
 
 import argparse
 import os
@@ -124,7 +124,7 @@ def totals(summaries):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", type=Path, help="also run both on this synthesised netlist of baulo_seq")
+    parser.add_argument("--netlist", type=Path, help="also run both on this gate-level netlist of baulo_seq")
     parser.add_argument("--out", type=Path, help="working folder (default: $SIGNOFF_DIR, else build/seq/bench)")
     args = parser.parse_args(argv)
 

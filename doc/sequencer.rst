@@ -3,7 +3,7 @@ Sequencer testbench
 
 The wake-up sequencer (``rtl/baulo_seq.sv``) is checked in Icarus by a
 self-checking testbench and a reset test, both in ``tb/``. The command
-``python3 -m baulo.seqbench --netlist build/seq/baulo_seq.v`` compiles and runs
+``python3 -m baulo.seqbench --netlist build/seq/baulo_seq_routed.v`` compiles and runs
 them and prints the figures of the rows ``sequencer_bench`` (``failures``) and
 ``sequencer_reset`` (``unknown_outputs``). ``signoff sim signoff/baulo.toml
 seq_bench`` runs the same command as the bench ``seq_bench``. It takes about
@@ -94,15 +94,17 @@ Runs
 The figures are the sums over five runs. The testbench runs with the default
 counts and with short ones (VIN_SETTLE 5, BIAS 3, VOK 4, SOFT_MIN 6, RUN 9,
 which makes VOUT_OK's steady time the longer SOFT condition). Both tests also
-run on the Yosys netlist with the kit's functional cell models and a unit
-delay, compiled as for d_cosim. The netlist runs matter for the reset test:
+run on the routed netlist (``build/seq/baulo_seq_routed.v``, the one that
+d_cosim and ``seq_transistor`` simulate) with the kit's functional cell models
+and a unit delay, compiled as for d_cosim. The netlist runs matter for the reset test:
 an RTL ``if`` on an unknown value takes its else branch, so an unreset register
 can keep the outputs known in RTL. In a scratch copy with settle_done left out
 of its reset, the RTL reset test counted no unknown output (its wake-ups
 failed instead) while the netlist reset test counted 123,118.
 
-Figures from ``signoff sim signoff/baulo.toml seq_bench --corner tt`` on this
-revision:
+Figures from ``signoff sim signoff/baulo.toml seq_bench --corner tt`` on the
+Yosys netlist, before the flow; on the routed netlist the bench gives 0 and 0
+as well:
 
 .. list-table::
    :header-rows: 1
