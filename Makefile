@@ -107,7 +107,7 @@ wakeup: build
 RUN := build/signoff/baulo/spec
 .PHONY: curves
 curves:
-	python3 -m baulo.plots wakeup $(RUN)/wakeup/tt/wakeup.raw -o doc/wakeup_tt.png
+	python3 -m baulo.plots wakeup $(RUN)/wakeup/tt/wakeup.raw -o doc/wakeup_tt.png --title "Wake-up at tt, 3.3 V setting, 5 mA, extracted core"
 	python3 -m baulo.plots psrr "1.8 V=$(RUN)/psrr/tt_temp_27_vset_1.8/psrr.raw" "2.5 V=$(RUN)/psrr/tt_temp_27_vset_2.5/psrr.raw" \
 		"3.3 V=$(RUN)/psrr/tt_temp_27_vset_3.3/psrr.raw" -o doc/psrr_tt.png --title "Supply rejection at tt, 27 C, 5 mA"
 	python3 -m baulo.plots loop "no load=$(RUN)/stability/tt_esr_10m_iload_0_vset_1.8/loop.raw" \
@@ -117,6 +117,7 @@ curves:
 		"ff_hot -40 C=$(RUN)/dropout/ff_hot_temp_-40/dropout.raw" -o doc/dropout.png --title "Dropout, 3.3 V setting, 5 mA, VIN falling at 0.5 V/ms"
 	python3 -m baulo.plots linereg "1.8 V=$(RUN)/linereg/tt_vset_1.8/linereg.raw" "2.5 V=$(RUN)/linereg/tt_vset_2.5/linereg.raw" \
 		"3.3 V=$(RUN)/linereg/tt_vset_3.3/linereg.raw" -o doc/linereg_tt.png --title "Line regulation at tt, 5 mA, VIN falling from 5.0 V at 0.5 V/ms"
+	python3 -m baulo.plots loadreg "tt=$(RUN)/model/tt" -o doc/loadreg_tt.png --title "Load regulation at tt, corner VIN (3.6 V at 3.3 V)"
 	signoff sim signoff/baulo.toml limiter_curve --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/curve_limiter
 	python3 -m baulo.plots limiter "tt=build/signoff/curve_limiter/spec/limiter_curve/tt/limiter_curve.raw" \
 		"ss_cold=build/signoff/curve_limiter/spec/limiter_curve/ss_cold/limiter_curve.raw" \

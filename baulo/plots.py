@@ -111,7 +111,32 @@ def limiter(raws, output, title):
     _save(figure, output)
 
 
-KINDS = {"psrr": psrr, "loop": loop, "dropout": dropout, "linereg": linereg, "limiter": limiter}
+def loadreg(folders, output, title):
+    """VOUT change from no load against load, transistors and model, from a model bench's run folder."""
+    from baulo import model
+
+    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    for _, folder in folders:
+        for setting in model.SETTINGS:
+            for view, style in (("transistors", "-"), ("model", "--")):
+                loads, vout = [], []
+                for index, current in enumerate(model.LOADS):
+                    vectors = rawdata.load(f"{folder}/{model.raw_name(view, setting, index)}", ["v(vout)"])
+                    loads.append(current * 1e3)
+                    vout.append(vectors["v(vout)"][0])
+                order = np.argsort(loads)
+                loads, vout = np.array(loads)[order], np.array(vout)[order]
+                axis.plot(loads, (vout - vout[0]) * 1e3, style, marker="o", markersize=3,
+                          label=f"{setting:g} V, {view}")
+    axis.set_xlabel("load (mA)")
+    axis.set_ylabel("VOUT change from no load (mV)")
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, ncol=3)
+    _save(figure, output)
+
+
+KINDS = {"psrr": psrr, "loop": loop, "dropout": dropout, "linereg": linereg, "limiter": limiter, "loadreg": loadreg}
 
 
 def main(argv=None):
@@ -119,7 +144,7 @@ def main(argv=None):
     parser.add_argument("kind", choices=["wakeup", *KINDS])
     parser.add_argument("raw", nargs="+", help="raw file, or LABEL=RAW for each curve of the other kinds")
     parser.add_argument("-o", "--output", required=True)
-    parser.add_argument("--title", default="Wake-up, 3.3 V setting, 5 mA, schematic")
+    parser.add_argument("--title", default="Wake-up, 3.3 V setting, 5 mA")
     args = parser.parse_args(argv)
     curves = [tuple(item.split("=", 1)) if "=" in item else (item, item) for item in args.raw]
     try:

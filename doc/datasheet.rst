@@ -7,15 +7,14 @@ stepped-down coupler voltage of an inductively powered sensor chip and makes a
 VIN below 5.5 V while the regulator is off, and a wake-up sequencer in
 sky130_fd_sc_hd logic brings the output up under a current-limited soft start.
 
-Every figure below comes from ngspice with the kit's models. The bias and the
-error amplifier (``baulo_core``) are simulated from their extracted layout, the
-other analog blocks from their schematics (transistors with junction areas and
-estimated wire loads), and the sequencer as its gate-level netlist in Icarus
-through d_cosim. The recorded runs used the synthesised netlist. The benches
-now take the routed netlist from the OpenROAD flow, which adds buffers, tie
-cells and a clock tree to the same logic, and only the wake-up at tt and
-``seq_transistor`` at tt have been run with it so far. Only the section on the
-Verilog-A model holds figures of the model, and each of them says so.
+Every analog figure below comes from ngspice with the kit's models. The bias
+and the error amplifier (``baulo_core``) are simulated from their extracted
+layout, the other analog blocks from their schematics (transistors with
+junction areas and estimated wire loads), and the sequencer as its routed
+netlist in Icarus through d_cosim. That view is called "extracted core" in the
+tables. Figures of the Verilog-A model say "model", the sequencer's logic
+figures say which netlist they come from, and each table names the bench of
+every figure.
 
 Operation
 ---------
@@ -84,11 +83,31 @@ Operating conditions and application circuit
 
 VIN 3.0 to 5.0 V (3.6 V or more at the 3.3 V setting) from a source of 40 to
 315 Ohm with up to 50 mV peak to peak of 50 kHz ripple, VCCD 1.6 to 1.95 V,
--40 to 125 C. VIN needs a 4.7 uF filter capacitor (20 mOhm ESR was simulated),
-which the limiter keeps charged while the regulator is off and which carries
-the wake-up charge. VOUT needs 1 uF with 10 to 100 mOhm ESR. EN may be high
-before VIN arrives: the sequencer waits 128 cycles (427 us) after VIN_OK and
-VCCD_OK rise before it starts.
+-40 to 125 C. EN may be high before VIN arrives: the sequencer waits 128
+cycles (427 us) after VIN_OK and VCCD_OK rise before it starts.
+
+The macro needs these parts outside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+     - Use
+   * - Input filter, VIN to VSS
+     - 4.7 uF (20 mOhm ESR simulated)
+     - kept charged by the limiter while the regulator is off, and carries the
+       wake-up charge
+   * - Output capacitor, VOUT to VSS
+     - 1 uF, 10 to 100 mOhm ESR
+     - sets the dominant pole
+   * - SENSE
+     - tied to VOUT at the load
+     - divider top
+   * - VREF
+     - 1.2 V from the chip's reference
+     - amplifier, current limit and monitors; a load of 2.3 to 2.8 MOhm
+       (0.43 to 0.52 uA) in the model bench's block runs
 
 Characteristics
 ---------------
@@ -97,7 +116,11 @@ Corners are tt (tt, 4.0 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and
 ff_hot (ff, 5.0 V, 125 C, low R and C), each also at -40, 27 and 125 C where the
 row asks for it. At the 3.3 V setting VIN is at least 3.6 V. Each figure is the
 range over every corner, condition and sample that the row runs, from the
-clean-clone ``.ci/run`` recorded in ``doc/runs.rst``, with the core extracted.
+clean-clone ``.ci/run`` of commit c58ac85 recorded in ``doc/runs.rst``. The
+last column names the bench and the view. "Extracted core" is the bias and
+amplifier from their layout with the other analog blocks as schematics and
+the sequencer's routed netlist in d_cosim, and "schematic" means a bench that
+holds only schematic blocks.
 
 .. list-table::
    :header-rows: 1
@@ -107,71 +130,121 @@ clean-clone ``.ci/run`` recorded in ``doc/runs.rst``, with the core extracted.
      - Limit
      - Figure
      - Margin
+     - Bench, view
    * - Output error
      - 2.5 V, 0 and 5 mA, 20 mismatch samples (360 runs)
      - within 3%
      - -0.70 to +1.06%
      - 1.94%
+     - accuracy, extracted core
    * - Dropout
      - 5 mA, 3.3 V
      - 300 mV
      - 11.6 to 18.5 mV
      - 281 mV
+     - dropout, extracted core
    * - Supply rejection
      - 50 kHz, 5 mA, all settings
      - 26 dB or more
      - 49.0 to 60.2 dB
      - 23.0 dB
+     - psrr, extracted core
    * - Wake-up to 2%
      - 5 mA, 3.3 V, 75 Ohm source
      - 400 us
      - 217 to 266 us
      - 134 us
+     - wakeup, extracted core
    * - Output error after PGOOD
      - 5 mA, 3.3 V, whole macro
      - 3%
      - 0.03 to 0.27%
      - 2.73%
+     - wakeup, extracted core
    * - VIN while the limiter sinks 5 mA
      - EN low
      - 5.5 V
      - 5.167 to 5.189 V
      - 0.31 V
+     - limiter, extracted core
    * - Quiescent current
      - tt, no load
      - 130 uA
      - 81.7 to 85.9 uA
      - 44 uA
+     - quiescent, extracted core
    * - Power-down current
      - 125 C, VIN 5.0 V
      - 5 uA
      - 1.49 to 2.69 uA
      - 2.3 uA
+     - powerdown, extracted core
    * - Input current peak (stretch)
      - wake-up, 5 mA, 3.3 V
      - 30 mA
      - 18.6 to 29.3 mA
      - 0.7 mA
+     - wakeup, extracted core
    * - Line regulation (stretch)
      - 5 mA, VIN range
      - 0.5%
      - 0.088 to 0.136%
      - 0.36%
+     - linereg, extracted core
    * - Phase margin
      - 0 to 5 mA, 10 and 100 mOhm ESR
      - 45 degrees
      - 66.5 to 90.1 degrees
      - 21.5 degrees
+     - stability, extracted core
    * - Limiter loop phase margin
      - 40 to 315 Ohm, 0.5 and 5 mA
      - 45 degrees
      - 70.7 to 98.2 degrees
      - 25.7 degrees
+     - limiter_loop, extracted core
    * - Bias start-up
      - to 10% of final current
      - 20 us
      - 1.08 to 2.75 us
      - 17.2 us
+     - bias_startup, extracted core
+   * - Model against transistors
+     - VOUT, 0 to 5 mA, each setting
+     - 10 mV
+     - 0.29 to 0.84 mV
+     - 9.2 mV
+     - model, the model against the extracted core
+   * - Sequencer bench failures
+     - Icarus, every state and input
+     - 0
+     - 0
+     - -
+     - seq_bench, RTL and routed netlist
+   * - Unknown outputs after reset
+     - Icarus, every clear
+     - 0
+     - 0
+     - -
+     - seq_bench, RTL and routed netlist
+   * - Setup slack
+     - slow Liberty corner, 5% derate
+     - 0 ns
+     - 9.04 ns
+     - 9.04 ns
+     - seq_flow, routed layout in OpenSTA
+   * - Hold slack
+     - fast Liberty corner, 5% derate
+     - 0 ns
+     - 0.15 ns
+     - 0.15 ns
+     - seq_flow, routed layout in OpenSTA
+   * - Router violations
+     - stock sky130hd flow
+     - 0
+     - 0
+     - -
+     - seq_flow, router's report
 
 The project's own rows, from the same run:
 
@@ -181,33 +254,55 @@ The project's own rows, from the same run:
    * - Row
      - Limit
      - Figure
-   * - Ripple tracking k at 50 kHz (amp)
+     - Bench, view
+   * - Ripple tracking k at 50 kHz
      - 0.45 or more
      - 0.932 to 0.964
-   * - Current-limit loop phase margin, SOFT (ilim_loop)
+     - amp, extracted core
+   * - Current-limit loop phase margin, SOFT
      - 45 degrees
      - 73.9 to 92.9 degrees
-   * - Regulation loop phase margin with the limit enabled (stability_soft)
+     - ilim_loop, extracted core
+   * - Regulation loop phase margin with the limit enabled
      - 45 degrees
      - 68.5 to 90.7 degrees
-   * - Current limit, VOUT 0.1 to 3.2 V, VIN 3.0 to 5.0 V (ilim_servo)
+     - stability_soft, extracted core
+   * - Current limit, VOUT 0.1 to 3.2 V, VIN 3.0 to 5.0 V
      - 16.5 to 24.5 mA
      - 17.7 to 21.4 mA
-   * - Current-limit servo phase margins (ilim_servo)
+     - ilim_servo, schematic
+   * - Current-limit servo phase margins
      - 45 degrees
      - 66.1 to 87.0 degrees
-   * - VIN current, VOUT and highest enable with VCCD absent (powerdown_novccd)
+     - ilim_servo, schematic
+   * - VIN current, VOUT and highest enable with VCCD absent
      - 5 uA, 0.1 V, 0.5 V
      - 1.85 uA, 0.09 mV, 0.39 V
-   * - Monitor flags below VIN 2.6 V, VCCD 1.6 and 1.95 V (mon_flags)
+     - powerdown_novccd, extracted core
+   * - Monitor flags below VIN 2.6 V, VCCD 1.6 and 1.95 V
      - 0.1 V
      - under 0.2 uV
-   * - Sequencer as extracted kit transistors against Icarus (seq_transistor)
+     - mon_flags, extracted core
+   * - Sequencer as extracted kit transistors against Icarus
      - 0 bits
      - 0
-   * - Drawn core, bias start-up on the extracted core alone (core_startup)
+     - seq_transistor, routed netlist as extracted cells
+   * - Divider gain fitted for the model, each tap
+     - within 0.2%
+     - +0.182% (1.8 V tap)
+     - model, schematic divider
+   * - Drawn core, bias start-up on the extracted core alone
      - 20 us
      - 0.67 to 1.91 us
+     - core_startup, extracted core
+
+Four faults are planted in copies of the project by ``signoff run``, and each
+is caught: the reference string of the current limit one unit short (the
+current_limit row fails; 25.3 to 26.9 mA at tt in a scratch run), the 3.3 V
+divider tap one unit off (the model's fitted divider gain moves by -0.99% at
+tt in a scratch run, and its row fails), the sequencer leaving SOFT before
+VOUT_OK has been steady (seq_bench fails), and the input pair's well left
+untied in the drawn core (LVS fails).
 
 Drawn core
 ----------
@@ -462,4 +557,10 @@ Limits of this revision
 At the resistor crossings (ss, -40 C with low resistors, and ff, 125 C with
 high ones) the current limit reads 15.3 to 25.2 mA, outside its 16.5 to
 24.5 mA window, because the reference is VREF over one res_high_po string.
+Three attempts (``doc/runs.rst``) show that only a trimmed or external
+reference would meet it there.
+
+The Verilog-A model has no current limit, limiter or monitors, so it stands in
+for the transistors in regulation and power-down only, not in a wake-up.
+
 Each open item is listed, with what was seen, in ``signoff/pending``.

@@ -49,14 +49,25 @@ Run times
        rows open) and SIGNOFF PASS (drawn core); 95 tests passed. The
        starting guess runs as 18 separate start-ups (49 s against 116 s),
        and accuracy is back at a 5 us step.
+   * - ``.ci/run`` on a clean clone, commit c58ac85
+     - 1805 s, passed
+     - The Verilog-A model with its bench, the sequencer's testbench, flow
+       and routed netlist, and the planted faults added. Verdicts SIGNOFF
+       PASS (regulator and drawn core), every fault caught, 176 tests
+       passed. Build and tests 3.7 min (the flow is 2.5 min of it), the
+       regulator's rows 1413 s and its faults 170 s. ``seq_transistor``
+       started 13.5 min into the rows and ended last at 24.1 min; its
+       cases took 160 to 352 s of CPU each.
    * - Wake-up, one corner, sequencer in d_cosim
      - 95 s CPU (tt), 91 s (ff_hot)
      - The first cut's transistor sequencer took about 1100 s at tt.
    * - ``seq_transistor``, one corner
-     - 717 s of ngspice CPU at tt, 248 s for the longest case
+     - 1057 s of ngspice CPU at tt on the routed netlist (330 s for the
+       longest case); 717 s and 248 s on the Yosys netlist
      - Five cases side by side at reltol 1e-4; about 4 minutes of wall time
-       at tt with the machine otherwise idle. With KLU the same cases took
-       879 s, so it is not used.
+       at tt with the machine otherwise idle (Yosys netlist). With KLU the
+       same cases took 879 s, and with a 1 us step between edges 1020 s on
+       the routed netlist, so neither is used.
    * - ``seq_transistor`` on the routed netlist, tt
      - 1089 s of ngspice CPU, 356 s for the longest case (``soft_46``)
      - 130 cells and 1,699 transistors against 108 cells before the flow.
@@ -88,10 +99,12 @@ Run times
      - 62 s wall
      - The same block runs and fit, then 18 transients of the model.
 
-The aim for CI is 25 minutes, and it is met: 1156 s on a clean clone at
-0d6354c. The accuracy row's 360 start-up transients are about half of the
-regulator run's CPU, and ``seq_transistor`` (15 ngspice runs) most of the
-rest.
+The aim for CI is 25 minutes. It was met at 0d6354c (1156 s) and is missed
+at c58ac85 (1805 s), listed as ``ci_time`` in ``signoff/pending``. The
+accuracy row's 360 start-up transients and ``seq_transistor`` (15 ngspice
+runs, now on the routed netlist) are most of the regulator run's CPU, and
+``seq_transistor`` is queued after every row of the specification, so it
+ends last.
 
 Cases
 -----

@@ -27,17 +27,16 @@ gain, is what gives the supply rejection at 50 kHz.
 
 ## Results
 
-Every figure is from ngspice with the kit's models over the corners tt (4.0 V,
-27 C), ss_cold (3.0 V, -40 C) and ff_hot (5.0 V, 125 C), taken from the
-clean-clone `.ci/run` recorded in `doc/runs.rst` (verdict SIGNOFF OPEN for the
-regulator, SIGNOFF PASS for the drawn core). The bias and amplifier are the
-extracted layout, the other analog blocks their schematics, and the sequencer
-its netlist in d_cosim (see Views). The two model rows come from `signoff
-sim` of the `model` bench at each corner, and no other figure comes from the
-model. That run had the synthesised sequencer netlist; the routed one has
-since been run in the wake-up and in `seq_transistor` at tt only (both met,
-see `doc/runs.rst`). The two rows of the routed sequencer come from OpenSTA
-and the router, in a `signoff sim` run of `seq_flow`.
+Every analog figure is from ngspice with the kit's models over the corners tt
+(4.0 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (5.0 V, 125 C), taken from
+the clean-clone `.ci/run` of commit c58ac85 recorded in `doc/runs.rst`
+(verdicts SIGNOFF PASS for the regulator and for the drawn core, every
+planted fault caught). The bias and amplifier are the extracted layout, the
+other analog blocks their schematics, and the sequencer its routed netlist in
+d_cosim (see Views). The two model rows are the Verilog-A model's, run by the
+`model` bench against the same transistors. The sequencer's logic rows come
+from Icarus (RTL and routed netlist) and from OpenSTA and the router on the
+routed layout.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -55,15 +54,15 @@ and the router, in a `signoff sim` run of `seq_flow`.
 | Limiter loop phase margin | 45 deg | 70.7 to 98.2 deg | met |
 | Bias start-up to 10% | 20 us | 1.08 to 2.75 us | met |
 | Drawn core: bias start-up, extracted core alone | 20 us | 0.67 to 1.91 us | met; DRC clean, LVS match, layout fault caught |
-| Current limit, VOUT 0.1 to 3.2 V, VIN 3.0 to 5.0 V | 16.5 to 24.5 mA | 17.7 to 21.4 mA | met (misses at the resistor crossings) |
+| Current limit, VOUT 0.1 to 3.2 V, VIN 3.0 to 5.0 V | 16.5 to 24.5 mA | 17.7 to 21.4 mA | met, reference fault caught (misses at the resistor crossings) |
 | Phase margins: limit loop, its servos, regulation in SOFT | 45 deg | 73.9, 66.1 and 68.5 deg at worst | met |
 | Monitor flags below VIN 2.6 V, VCCD 1.6 and 1.95 V | 0.1 V | under 0.2 uV | met |
-| Sequencer as extracted transistors against Icarus, bits that differ | 0 | 0 (33 samples of 35 signals, five cases) | met |
-| Sequencer bench in Icarus (RTL and netlist): failed checks, unknown outputs after reset | 0, 0 | 0, 0 (`signoff sim ... seq_bench`, not yet from a CI run) | met |
+| Sequencer as extracted transistors against Icarus, bits that differ | 0 | 0 at every corner (33 samples of 39 signals, five cases, routed netlist) | met |
+| Sequencer bench in Icarus (RTL and routed netlist): failed checks, unknown outputs after reset | 0, 0 | 0, 0 | met; logic fault caught |
 | Routed sequencer: setup slack (slow corner), hold slack (fast corner), 5% derate | 0 ns | 9.04 ns, 0.15 ns | met |
 | Routed sequencer: router violations | 0 | 0 | met |
 | Model against the transistors, VOUT over 0 to 5 mA at each setting | 10 mV | 0.29 to 0.84 mV | met |
-| Divider gain fitted for the model, each tap against setting over VREF | within 0.2% | +0.182% (1.8 V tap) | met; circuit fault caught |
+| Divider gain fitted for the model, each tap against setting over VREF | within 0.2% | +0.182% (1.8 V tap) | met; divider fault caught |
 
 The open items, with what was seen, are in `signoff/pending`; the design
 failures met so far are in `doc/design_notes.rst`.
