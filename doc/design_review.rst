@@ -164,8 +164,8 @@ Cases from the first cut's runs and the changed plan
        edge: no start at ss_cold, every enable dropped at SOFT to RUN at
        ff_hot, a settle count of 246 straight after reset at tt.
      - serious
-     - Every whole-macro transient runs the synthesised netlist in Icarus
-       through d_cosim, into the shifters through hd buffers as extracted
+     - Every whole-macro transient runs the gate-level netlist (now the
+       routed one) in Icarus through d_cosim, into the shifters through hd buffers as extracted
        transistors on VCCD; a run with an unknown sequencer output after
        VCCD_OK rises fails.
      - Rows ``wakeup`` and ``function`` at every corner (208 to 239 us,

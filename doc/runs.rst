@@ -89,7 +89,7 @@ Run times
        three settings
      - 49 s wall
      - 18 start-up runs side by side; 116 s as one run a corner.
-   * - ``model``, one corner (``signoff sim``, not yet in a CI run)
+   * - ``model``, one corner (``signoff sim``)
      - 85 to 107 s wall
      - Block runs and the fit take about 50 s, the transistor load sweeps
        (24 operating points) about 36 s, and the model a few seconds. One
