@@ -58,6 +58,12 @@ Run times
        regulator's rows 1413 s and its faults 170 s. ``seq_transistor``
        started 13.5 min into the rows and ended last at 24.1 min; its
        cases took 160 to 352 s of CPU each.
+   * - ``.ci/run`` on a clean clone, commit 6399b45
+     - 1995 s, passed
+     - The same design as c58ac85 with documents and plot code after it.
+       Verdicts SIGNOFF PASS (regulator and drawn core), every fault caught,
+       176 tests passed. The regulator's rows took 1589 s and its faults
+       163 s, so two runs of the same design differ by about 3 minutes.
    * - Wake-up, one corner, sequencer in d_cosim
      - 95 s CPU (tt), 91 s (ff_hot)
      - The first cut's transistor sequencer took about 1100 s at tt.
@@ -100,7 +106,8 @@ Run times
      - The same block runs and fit, then 18 transients of the model.
 
 The aim for CI is 25 minutes. It was met at 0d6354c (1156 s) and is missed
-at c58ac85 (1805 s), listed as ``ci_time`` in ``signoff/pending``. The
+at c58ac85 and 6399b45 (1805 and 1995 s), listed as ``ci_time`` in
+``signoff/pending``. The
 accuracy row's 360 start-up transients and ``seq_transistor`` (15 ngspice
 runs, now on the routed netlist) are most of the regulator run's CPU, and
 ``seq_transistor`` is queued after every row of the specification, so it

@@ -172,6 +172,7 @@ monitors or current limit.
 | `make flow` | The sequencer's place and route alone (`flow/run.sh`), into `build/flow/` and `build/seq/baulo_seq_routed.v`. |
 | `make cases` | The review cases kept out of CI (headroom, 40 and 315 Ohm sources, EN high through a VIN ramp, VCCD rising last, VCCD lost in GOOD, VIN dip, VIN absent for 1 ms with EN high, VIN lost in GOOD, slow VIN ramp with VCCD absent, soft start at the limit). Their results are in `doc/runs.rst`. |
 | `make layout-png` | `doc/layout_core.png` from the drawn core. |
+| `make curves` | The datasheet's curves (`doc/*_tt.png`, `doc/dropout.png`, `doc/limiter.png`) from the raw files that `make check` leaves in `build/signoff/baulo/spec`, and the limiter sweep (bench `limiter_curve`) at the three corners. |
 | `python3 -m baulo.seqbench --netlist build/seq/baulo_seq_routed.v` | The sequencer's self-checking testbench and reset test in Icarus (`tb/`), on the RTL and on the routed netlist, about 20 s; `signoff sim signoff/baulo.toml seq_bench` runs it as the bench of its rows. The checks are listed in `doc/sequencer.rst`. |
 | `make model-records` | The records too long for CI, on the model fitted at each corner (`RECORD_CORNERS=tt` for one): line steps over 3.0 to 5.0 V, load steps 0 to 5 mA across the VIN range, and 20 ms of 50 kHz ripple, at every setting. About 2 minutes a corner. Results in `doc/runs.rst`. |
 
