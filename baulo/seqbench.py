@@ -21,8 +21,8 @@ SHORT_COUNTS = {"VIN_SETTLE": 5, "BIAS_CYCLES": 3, "VOK_CYCLES": 4, "SOFT_MIN_CY
 TESTBENCH_SUMMARY = ("failures", "checks")
 RESET_SUMMARY = ("unknown_outputs", "failures")
 
-# The testbenches stop themselves far sooner; this only guards against a hung vvp.
-TIME_LIMIT = 600
+# Each testbench ends itself at a limit in simulated time; a hung tool is left to
+# the bench's time-out in signoff.
 
 
 class BenchError(Exception):
@@ -88,14 +88,12 @@ def execute(run, folder, kit=None):
     compiled = folder / f"{run.name}.vvp"
     compiled.unlink(missing_ok=True)
     try:
-        built = subprocess.run(compile_command(run, compiled, kit), capture_output=True, text=True, timeout=TIME_LIMIT)
+        built = subprocess.run(compile_command(run, compiled, kit), capture_output=True, text=True)
         if built.returncode != 0 or not compiled.is_file():
             raise BenchError(f"{run.name}: iverilog failed: {tail(built.stdout + built.stderr)}")
-        done = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=TIME_LIMIT)
+        done = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
     except FileNotFoundError as error:
         raise BenchError(f"{run.name}: {error.filename} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{run.name}: no end after {TIME_LIMIT} s") from None
     (folder / f"{run.name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"{run.name}: vvp exited with {done.returncode}: {tail(done.stdout + done.stderr)}")
