@@ -64,6 +64,10 @@ Run times
        Verdicts SIGNOFF PASS (regulator and drawn core), every fault caught,
        176 tests passed. The regulator's rows took 1589 s and its faults
        163 s, so two runs of the same design differ by about 3 minutes.
+   * - ``.ci/run`` on a clean clone, commit 94522c4
+     - 1887 s, passed
+     - seq_bench without a wall-clock limit of its own. Verdicts SIGNOFF
+       PASS (regulator and drawn core), every fault caught, 176 tests passed.
    * - Wake-up, one corner, sequencer in d_cosim
      - 95 s CPU (tt), 91 s (ff_hot)
      - The first cut's transistor sequencer took about 1100 s at tt.
@@ -106,7 +110,7 @@ Run times
      - The same block runs and fit, then 18 transients of the model.
 
 The aim for CI is 25 minutes. It was met at 0d6354c (1156 s) and is missed
-at c58ac85 and 6399b45 (1805 and 1995 s), listed as ``ci_time`` in
+at c58ac85, 6399b45 and 94522c4 (1805, 1995 and 1887 s), listed as ``ci_time`` in
 ``signoff/pending``. The
 accuracy row's 360 start-up transients and ``seq_transistor`` (15 ngspice
 runs, now on the routed netlist) are most of the regulator run's CPU, and
