@@ -18,36 +18,40 @@ def _save(figure, output):
     print(f"wrote {output}")
 
 
+def _axes():
+    return plt.subplots(figsize=(7, 3.6), dpi=110)
+
+
+def _finish(figure, axis, output, title, xlabel, ylabel, grid="major", **legend):
+    """Labels, grid and legend of a single-axis plot, then save it."""
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, which=grid, alpha=0.3)
+    axis.legend(**({"fontsize": 8} | legend))
+    _save(figure, output)
+
+
 def wakeup(raw, output, title):
     vectors = rawdata.load(raw, ["time", "v(vin)", "v(vout)", "v(pgood)", "v(en)"])
     time_us = vectors["time"] * 1e6
-    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    figure, axis = _axes()
     axis.plot(time_us, vectors["v(vin)"], label="VIN")
     axis.plot(time_us, vectors["v(vout)"], label="VOUT")
     axis.plot(time_us, vectors["v(en)"], label="EN", linestyle=":")
     axis.plot(time_us, vectors["v(pgood)"], label="PGOOD", linestyle="--")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.set_title(title)
-    axis.grid(True, alpha=0.3)
-    axis.legend(loc="lower right", fontsize=8)
-    _save(figure, output)
+    _finish(figure, axis, output, title, "time (us)", "V", loc="lower right")
 
 
 def psrr(raws, output, title):
-    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    figure, axis = _axes()
     for label, raw in raws:
         vectors = rawdata.load(raw, ["frequency"], ["v(vin)", "v(vout)"])
         rejection = 20 * np.log10(np.abs(vectors["v(vin)"] / vectors["v(vout)"]))
         axis.semilogx(vectors["frequency"], rejection, label=label)
     axis.axvline(50e3, color="grey", linestyle=":")
     axis.axhline(26, color="grey", linestyle="--")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("rejection (dB)")
-    axis.set_title(title)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
-    _save(figure, output)
+    _finish(figure, axis, output, title, "frequency (Hz)", "rejection (dB)", grid="both")
 
 
 def loop(raws, output, title):
@@ -69,53 +73,38 @@ def loop(raws, output, title):
 
 
 def dropout(raws, output, title):
-    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    figure, axis = _axes()
     for label, raw in raws:
         vectors = rawdata.load(raw, ["v(vin)", "v(vout)"])
         axis.plot(vectors["v(vin)"], vectors["v(vout)"], label=label)
-    axis.set_xlabel("VIN (V)")
-    axis.set_ylabel("VOUT (V)")
-    axis.set_title(title)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    _save(figure, output)
+    _finish(figure, axis, output, title, "VIN (V)", "VOUT (V)")
 
 
 def linereg(raws, output, title):
     """VOUT against VIN, as its change from the value at the start of the fall (VIN 5.0 V)."""
-    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    figure, axis = _axes()
     for label, raw in raws:
         vectors = rawdata.load(raw, ["v(vin)", "v(vout)"])
         axis.plot(vectors["v(vin)"], (vectors["v(vout)"] - vectors["v(vout)"][0]) * 1e3, label=label)
-    axis.set_xlabel("VIN (V)")
-    axis.set_ylabel("VOUT change (mV)")
     # the 3.3 V setting leaves regulation below about 3.35 V; that part is the dropout plot's
     axis.set_ylim(-6, 2)
-    axis.set_title(title)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    _save(figure, output)
+    _finish(figure, axis, output, title, "VIN (V)", "VOUT change (mV)")
 
 
 def limiter(raws, output, title):
-    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    figure, axis = _axes()
     for label, raw in raws:
         vectors = rawdata.load(raw, ["i(i-sweep)", "v(vin)"])
         axis.plot(vectors["i(i-sweep)"] * 1e3, vectors["v(vin)"], label=label)
     axis.axhline(5.5, color="grey", linestyle="--")
-    axis.set_xlabel("current into VIN (mA)")
-    axis.set_ylabel("VIN (V)")
-    axis.set_title(title)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    _save(figure, output)
+    _finish(figure, axis, output, title, "current into VIN (mA)", "VIN (V)")
 
 
 def loadreg(folders, output, title):
     """VOUT change from no load against load, transistors and model, from a model bench's run folder."""
     from baulo import model
 
-    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=110)
+    figure, axis = _axes()
     for _, folder in folders:
         for setting in model.SETTINGS:
             for view, style in (("transistors", "-"), ("model", "--")):
@@ -128,12 +117,7 @@ def loadreg(folders, output, title):
                 loads, vout = np.array(loads)[order], np.array(vout)[order]
                 axis.plot(loads, (vout - vout[0]) * 1e3, style, marker="o", markersize=3,
                           label=f"{setting:g} V, {view}")
-    axis.set_xlabel("load (mA)")
-    axis.set_ylabel("VOUT change from no load (mV)")
-    axis.set_title(title)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7, ncol=3)
-    _save(figure, output)
+    _finish(figure, axis, output, title, "load (mA)", "VOUT change from no load (mV)", fontsize=7, ncol=3)
 
 
 KINDS = {"psrr": psrr, "loop": loop, "dropout": dropout, "linereg": linereg, "limiter": limiter, "loadreg": loadreg}
