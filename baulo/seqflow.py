@@ -105,14 +105,8 @@ def layout_instances(output):
 
 def netlist_instances(text, name="baulo_seq"):
     """{instance: cell} of one subcircuit of a SPICE netlist."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     found = None
-    for line in lines:
+    for line in seqspice.joined_lines(text):
         fields = line.split()
         if not fields:
             continue

@@ -228,6 +228,17 @@ def read_cell_file(path):
     return cells
 
 
+def joined_lines(text):
+    """The lines of a SPICE netlist, each '+' continuation joined to the line before it."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def is_device(line):
     fields = line.split()
     return bool(fields) and fields[0][0] in "Xx" and any(

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from baulo.seqspice import joined_lines
+
 TABLES = Path("build/gmid")
 MODELS = {
     "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
@@ -121,14 +123,7 @@ INSTANCE = re.compile(r"^(x\S+)\s.*?\s(sky130_fd_pr__\S+)\s(.*)$", re.IGNORECASE
 def subcircuit_devices(path):
     """Instance name, model, W and L of every kit device, for each subcircuit of a hand-written file."""
     found, current = {}, None
-    text = Path(path).read_text()
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
+    for line in joined_lines(Path(path).read_text()):
         line = line.split("*")[0].split(";")[0].strip()
         words = line.split()
         if words and words[0].lower() == ".subckt":
