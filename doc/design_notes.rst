@@ -430,6 +430,40 @@ KLU with d_cosim
    also lowers trtol to 1 for the whole circuit as soon as a code model is
    present.
 
+Sequencer outputs set at time 0
+   With SEL tied from time 0 and no source time point before 1 us, the
+   d_cosim view of 3262460 never selected a tap. The tap is decoded
+   combinationally, so Icarus sets it at time 0, but d_cosim first stepped
+   Icarus at ngspice's second time point (1.002 ns, after one at 1 ns), so
+   the change reached ngspice in the past (the log's "output
+   scheduled with impossible delay"). ``eprint`` showed no event on the tap's
+   digital node for the whole run, which also logged a time-step backup, and
+   d_cosim passes only later changes, so the tap was never sent again. In
+   the whole macro at tt, 1.8 V setting, TAP0 stayed at 0 V, VOUT rose to
+   3.55 V and PGOOD never rose. The whole-macro benches had passed only
+   because the supply's unused ramp and dip sources put time points at 1 and
+   2 ns.
+
+   The wrapper now holds every output at 0, d_cosim's own start value, until
+   a start input rises. The view drives that input from a source that rises
+   from 0 V at time 0 with no corner, so it adds no time point, and the input
+   bridge hands its edge on 1 ns after one of ngspice's time points. The
+   logic's time-0 state then goes out as an ordinary change. A first start
+   ramp with a corner at 1 ns masked the fault by its time point alone (the
+   old wrapper passed with it in 96 of 96 scratch runs), so it was replaced.
+   With the start source, 96 scratch runs (four SEL codes, eight ``.tran``
+   settings with maximum steps from 10 ns to 20 us, ``uic`` and a late start
+   among them, with and without early time points of the deck's own)
+   read every tap right and logged no output in the past, where the old
+   wrapper misread 10. Holding the outputs for a fixed Icarus delay instead
+   (1 ps or 1 ns) still put outputs in the past, since ngspice's first time
+   points can lie beyond it.
+
+   ``sequencer_view_outputs`` (the view alone, each SEL code, flags low and
+   high, every corner) read 100% on 3262460, and ``function_sel_tied`` (the
+   whole macro at tt) had no PGOOD. The planted fault
+   ``cosim_outputs_from_time_0`` puts the wrapper's old output back.
+
 Power-down read too early after a VIN ramp
    The VCCD-absent power-down bench first read the current 40 us after a
    100 us source ramp, before the pin had charged through 75 Ohm into 4.7 uF,

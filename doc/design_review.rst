@@ -322,4 +322,11 @@ Cases of the review of the drawn macro
      - medium
      - The monitor's thresholds from a gate-only reference input.
      - Open, in a later issue.
+   * - V2
+     - SEL tied from time 0: the d_cosim view drops the tap decoded then, and VOUT
+       reaches 3.55 V.
+     - medium
+     - Outputs held at 0 until the view's start edge.
+     - Rows ``sequencer_view_outputs`` and ``function_sel_tied``; fault
+       ``cosim_outputs_from_time_0``.
 

@@ -3,18 +3,19 @@
 `default_nettype none
 
 module baulo_seq_cosim (
-    input  wire [6:0] in,
+    input  wire [7:0] in,
     output wire [7:0] out
 );
 
     // d_cosim hands the first node of each vector to its highest bit
-    wire clk     = in[6];
-    wire en      = in[5];
-    wire vin_ok  = in[4];
-    wire vout_ok = in[3];
-    wire vccd_ok = in[2];
-    wire sel0    = in[1];
-    wire sel1    = in[0];
+    wire clk     = in[7];
+    wire en      = in[6];
+    wire vin_ok  = in[5];
+    wire vout_ok = in[4];
+    wire vccd_ok = in[3];
+    wire sel0    = in[2];
+    wire sel1    = in[1];
+    wire start   = in[0];
 
     wire       bias_en, amp_en, ilim_en, pgood;
     wire [2:0] tap;
@@ -31,7 +32,13 @@ module baulo_seq_cosim (
     wire [6:0] outputs = {bias_en, amp_en, ilim_en, tap[0], tap[1], tap[2], pgood};
     wire       unknown = (^outputs) === 1'bx;
 
-    assign out = {outputs, unknown};
+    // Output hold
+    // d_cosim first steps Icarus one ngspice time point late, so a change made
+    // before that point (the tap decoded from tied SEL pins, say) reaches ngspice
+    // in the past, can be lost with a rejected step, and is never sent again.
+    // Every output therefore stays at d_cosim's own start value, 0, until the
+    // view's start input rises, an ordinary input event after that point.
+    assign out = start ? {outputs, unknown} : 8'b0;
 
 endmodule
 

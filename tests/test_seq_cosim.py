@@ -1,4 +1,4 @@
-"""The d_cosim wrapper flags unknown sequencer outputs."""
+"""The d_cosim wrapper holds its outputs until its start input and flags unknown outputs."""
 
 import os
 import shutil
@@ -24,6 +24,12 @@ def run_bench(tmp_path):
                     str(kit / "primitives.v"), str(kit / "sky130_fd_sc_hd.v")], check=True)
     result = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True)
     return dict(line.split(" ", 1) for line in result.stdout.splitlines() if not line.endswith("(1ps)"))
+
+
+def test_outputs_held_at_zero_until_start(tmp_path):
+    lines = run_bench(tmp_path)
+    outputs, flag = lines["held"].split()
+    assert outputs == "0000000" and flag == "0"
 
 
 def test_unknown_flag_follows_the_outputs(tmp_path):

@@ -106,9 +106,14 @@ Each run of the sequencer takes one of its netlists.
 | Run | Netlist |
 |---|---|
 | Icarus testbench and reset test (`seq_bench`) | the RTL, `rtl/baulo_seq.sv`, and the routed netlist `build/seq/baulo_seq_routed.v` with the kit's Verilog models; the rows take the sum of both |
-| d_cosim in the whole-macro benches (`wakeup` and the cases) | the routed netlist `build/seq/baulo_seq_routed.v` with the kit's Verilog models |
+| d_cosim in the whole-macro benches (`wakeup`, `wakeup_sel_tied` and the cases) and `seq_view` | the routed netlist `build/seq/baulo_seq_routed.v` with the kit's Verilog models |
 | `seq_transistor` | the routed netlist as extracted kit cells (`build/spice/baulo_seq.spice`), compared bit by bit with the same netlist in Icarus |
 | `seq_flow` | the routed database `build/flow/.../6_final.odb`, timed in OpenSTA |
+
+The d_cosim view (`spice/baulo_seq_cosim.sp`, `rtl/baulo_seq_cosim.v`) holds
+every output at 0 until its own start input rises, a few nanoseconds into a run, so
+that what the logic sets at time 0 (the tap decoded from tied SEL pins, say)
+reaches ngspice whatever time steps the deck takes.
 
 The routed netlist leaves out the flow's tap and fill cells (and would leave
 out decap cells and antenna diodes), which carry no logic. `seq_flow` checks
