@@ -294,6 +294,16 @@ The project's own rows, from the same run:
      - within 0.2%
      - +0.182% (1.8 V tap)
      - model_divider (the fit's divider run), drawn divider
+   * - Sequencer outputs with SEL and the flags tied from time 0, against
+       their level at 40 us, over VCCD (run of b8b4e01)
+     - 10%
+     - under 0.0001%
+     - seq_view, routed netlist in d_cosim
+   * - Output error after PGOOD, 1.8 V setting, SEL tied low from time 0,
+       tt (run of b8b4e01)
+     - 3%
+     - 0.125%
+     - wakeup_sel_tied, drawn blocks
    * - Drawn core, bias start-up on the extracted core alone
      - 20 us
      - 0.67 to 1.91 us
@@ -311,14 +321,15 @@ The project's own rows, from the same run:
      - +0.182 to +0.182%
      - div_ratio, extracted divider alone
 
-Four faults are planted in copies of the project by ``signoff run``, and each
+Five faults are planted in copies of the project by ``signoff run``, and each
 is caught: the reference string of the current limit one unit short (the
 current_limit row fails; 25.3 to 26.9 mA at tt in a scratch run), the 3.3 V
 divider tap one unit off (the copy's divider is drawn and extracted again from
 the slipped schematic, and the model's fitted divider gain reads -0.990 to
 -0.990% at the three corners, so its row fails), the sequencer leaving SOFT before
-VOUT_OK has been steady (seq_bench fails), and the input pair's well left
-untied in the drawn core (LVS fails).
+VOUT_OK has been steady (seq_bench fails), the d_cosim view handing its
+outputs on from time 0 (the view's row reads 100% in the flags-low runs), and
+the input pair's well left untied in the drawn core (LVS fails).
 
 Drawn core
 ----------

@@ -284,10 +284,23 @@ beside the clone, the machine otherwise idle):
        s against 122.3, accuracy 3.2 s against 2.8, the wake-ups 161.5 s
        against 131.2), benches that the change does not touch included, so
        the machine ran slower that time.
+   * - b8b4e01
+     - 1111 s, passed
+     - 111.8 CPU-minutes (105.2 in the samples)
+     - The d_cosim view holds its outputs until its start edge, with the
+       rows ``sequencer_view_outputs`` and ``function_sel_tied`` and the
+       fault ``cosim_outputs_from_time_0``. SIGNOFF PASS for the regulator
+       and for each of the four drawn blocks, every fault caught, 194 tests
+       passed, and every other row gave the same figure as before. The new
+       benches took 102 s (``wakeup_sel_tied``, one run), 19 s
+       (``seq_view``, 24 runs) and 11 s (the new fault). No run log of a
+       product bench holds d_cosim's "impossible delay" warning; the fault
+       copy's runs do.
 
-The five passing runs put the wall time at 1195, 1238, 1172, 1217 and 1449 s,
-around and over the 20 minutes, and the CPU at 115.4, 117.8, 110.3, 107.8 and
-126.2 CPU-minutes, over the 100, so ``ci_time`` stays in ``signoff/pending``. CPU by bench in the run of
+The six passing runs put the wall time at 1195, 1238, 1172, 1217, 1449 and
+1111 s, around and over the 20 minutes, and the CPU at 115.4, 117.8, 110.3,
+107.8, 126.2 and 111.8 CPU-minutes, over the 100, so ``ci_time`` stays in
+``signoff/pending``. CPU by bench in the run of
 8bedbce (faults are the runs in the planted copies; ``python3`` under build
 and tests is mostly signoff's own processes):
 

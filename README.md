@@ -31,7 +31,9 @@ Every analog figure is from ngspice with the kit's models over the corners tt
 (4.0 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (5.0 V, 125 C), taken from
 the clean-clone `.ci/run` recorded in `doc/runs.rst` (commit 8bedbce; verdicts
 SIGNOFF PASS for the regulator and for each of the four drawn blocks, every
-planted fault caught). The bias and amplifier, the pass device, the follower
+planted fault caught). The two rows with SEL tied from time 0 come from the
+clean-clone run of b8b4e01, in which every other row gave the figure listed
+here. The bias and amplifier, the pass device, the follower
 and the divider are their extracted layout, the other analog blocks their
 schematics, and the sequencer its routed netlist in d_cosim (see Views). The two model rows are the Verilog-A model's, run by the
 `model` bench against the same transistors. The sequencer's logic rows come
@@ -66,6 +68,8 @@ routed layout.
 | Routed sequencer: router violations | 0 | 0 | met |
 | Model against the transistors, VOUT over 0 to 5 mA at each setting | 10 mV | 0.28 to 0.82 mV | met |
 | Divider gain fitted for the model, each tap against setting over VREF | within 0.2% | +0.182% (1.8 V tap) | met; divider fault caught |
+| Sequencer's d_cosim view alone, SEL and the flags tied from time 0: worst output against its level at 40 us, over VCCD | 10% | under 0.0001% | met; view fault caught |
+| Output error after PGOOD, 1.8 V setting, SEL tied low from time 0, whole macro (tt) | 3% | 0.125% | met |
 
 The open items, with what was seen, are in `signoff/pending`; the design
 failures met so far are in `doc/design_notes.rst`.
