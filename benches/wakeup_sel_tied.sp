@@ -1,4 +1,5 @@
 Baulo wake-up at the 1.8 V setting with SEL tied low from time 0, whole macro with its sequencer
+.include benches/lib/load.sp
 .include spice/baulo_analog.sp
 .include spice/baulo_seq_cosim.sp
 .include spice/baulo_ldo.sp
@@ -6,7 +7,8 @@ Baulo wake-up at the 1.8 V setting with SEL tied low from time 0, whole macro wi
 .csparam vlogic={vccd}
 
 * No source here has a time point before 1 us, so the sequencer view alone decides
-* whether the tap decoded at time 0 reaches the divider.
+* whether the tap decoded at time 0 reaches the divider. The supply is written out
+* here because benches/lib/source.sp's ramp and dip sources put points at 1 and 2 ns.
 .param rsrc=75
 .param iload=5m
 
@@ -35,9 +37,7 @@ Rsel1 sel1 0 100
 Xdut vin vout vout vref vccd 0 clk en sel0 sel1 pgood baulo_ldo
 
 * load, and PGOOD into one hd inverter
-Cout vout esr 1u
-Resr esr 0 50m
-Rload vout 0 {1.8/iload}
+Xload vout 0 baulo_load vset=1.8 iload={iload} esr=50m
 Xpgood pgood 0 0 vccd vccd pgood_b sky130_fd_sc_hd__inv_1
 Cpgood pgood_b 0 10f
 
