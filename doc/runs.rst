@@ -296,11 +296,18 @@ beside the clone, the machine otherwise idle):
        (``seq_view``, 24 runs) and 11 s (the new fault). No run log of a
        product bench holds d_cosim's "impossible delay" warning; the fault
        copy's runs do.
+   * - 28d35cd
+     - 1074 s, passed
+     - 108.0 CPU-minutes (101.7 in the samples)
+     - The tied-SEL wake-up takes its load from ``benches/lib/load.sp``. The
+       same verdicts, every fault caught, 194 tests passed, and every row
+       gave the same figure as at b8b4e01 (``wakeup_sel_tied`` 81 s of CPU
+       this time). No product bench's log holds the warning.
 
-The six passing runs put the wall time at 1195, 1238, 1172, 1217, 1449 and
-1111 s, around and over the 20 minutes, and the CPU at 115.4, 117.8, 110.3,
-107.8, 126.2 and 111.8 CPU-minutes, over the 100, so ``ci_time`` stays in
-``signoff/pending``. CPU by bench in the run of
+The seven passing runs put the wall time at 1195, 1238, 1172, 1217, 1449,
+1111 and 1074 s, around and over the 20 minutes, and the CPU at 115.4, 117.8,
+110.3, 107.8, 126.2, 111.8 and 108.0 CPU-minutes, over the 100, so
+``ci_time`` stays in ``signoff/pending``. CPU by bench in the run of
 8bedbce (faults are the runs in the planted copies; ``python3`` under build
 and tests is mostly signoff's own processes):
 
